@@ -1,0 +1,67 @@
+Design failures
+===============
+
+Each entry gives what failed, the cause and the fix. Entries are grouped by block, in the order they were met.
+
+Sequencer in the chain
+----------------------
+
+Counter skipped states in ngspice
+   The synthesised counter of stab_seq failed to toggle on some clock edges in a transistor run at tt, although the
+   gate-level netlist counted correctly in Icarus. Cause: at ngspice's default reltol of 1e-3 the time step across a
+   clock edge was too coarse for the flip-flops' internal feedback, and the counter bit was recaptured within the same
+   edge. Fix: every run of the project uses reltol = 1e-4 (``[spice]`` options of the sign-off configuration); the
+   counter then stepped through every state.
+
+stab_bias
+---------
+
+Terminal currents rang under trapezoidal integration
+   A drain current read 20 to 50 nA wrong for tens of microseconds. Cause: trapezoidal ringing in the models' charge
+   currents. Fix: the start-up bench integrates with gear.
+
+I_B too high with the W = 4, L = 4 line device
+   I_B was 264 nA with R_B = 270 kOhm. Cause: the unit that the VBN line convention requires runs in moderate
+   inversion, so the 1:8 pair gives more than U_T ln 8 / R_B. Fix: R_B raised to about 350 kOhm.
+
+First start-up stuck at ss_cold
+   A pfet that moved charge from VBP into VBN left the PMOS diode below threshold and the core at 0.16 nA. Fix: a
+   capacitor-coupled kick on PD release or supply ramp, removed once VBN rises.
+
+Start-up settling 5.7 us (tt), 6.4 us (ss_cold), 5.0 us (ff_hot)
+   Cause: the 2 pF of gate load on VBP sat inside the positive-feedback loop and made a pole near 1.2 us. Fix: VBP is
+   made outside the loop by a third branch of I_B, which costs 0.2 uA over the planned 0.4 uA.
+
+Start-up settling 4.6 us at ss_cold
+   Cause: VBP started at VDDA and was slewed by I_B alone. Fix: the kick also pulls VBP down.
+
+Overshoot at the end of the kick
+   Fix: the kick's reset device sized W = 8, L = 0.5. The result is sensitive to it (W = 4 gave 4.2 us and W = 16 gave
+   5.1 us at ss_cold), so a mismatch run of the start-up is still owed.
+
+Start-up bench passed the planted fault
+   The first bench read 0.29 us with the start-up device disconnected. Cause: it watched only the supply current, and
+   the stuck-on kick draws a steady 9 uA. Fix: the bench also watches a source on each bias line and gives the whole
+   run when they end below 50 nA.
+
+stab_core
+---------
+
+Delay 410 to 508 ns at tt with a 50 mV threshold
+   Cause: a cross-coupled load ratio of 0.6 drove stage 1 to the rails at rest, 50 mV below the trip, and a first
+   stage 2 mirror of pfet_01v8 4/8 was slow. Fix: cross ratio 0.21 with 2/5 loads and a pfet_01v8_lvt 2/2 mirror
+   (237 ns).
+
+Stage 1 tail starved at ff_hot and a 0.2 V level
+   The tail gave 0.44 to 0.67 uA instead of 0.8 uA. Cause: the follower shift is only 0.26 V at ff_hot, so the input
+   common mode is about 0.47 V, well under the 0.9 V assumed in the plan. Fix: an nfet_01v8_lvt input pair. It costs
+   pair offset (about 1.6 mV sigma).
+
+Buffer could not pull CMP low at ff_hot
+   Cause: stage 2's low level sits about 1.2 V up at ff_hot, so a current-starved inverter fought itself. Fix: a
+   steered PMOS-pair buffer whose 0.3 uA goes either to CMP or to a dummy branch.
+
+Offset above its share of the budget
+   The block's offset in mismatch samples at tt was 2.6 mV sigma against its 2.2 mV share (limit 4 mV for the whole
+   chain). Cause: the lvt pair of the entry above. Fix so far: follower current sources enlarged from 6/4 to 12/8.
+   Open: pair area against the delay budget.

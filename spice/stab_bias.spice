@@ -1,0 +1,64 @@
+.subckt stab_bias VDDA VSS PD VBP VBN PDA PDAB
+
+* power-down rebuffer
+XMI1P PDN PD VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=2 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; long channel for leakage
+XMI1N PDN PD VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=2 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; long channel for leakage
+XMI2P PDA PDN VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.84 l=2 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; drives every block
+XMI2N PDA PDN VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=2 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; drives every block
+XMI3P PDAB PDA VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.84 l=2 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; drives the kick capacitor
+XMI3N PDAB PDA VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=2 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; drives the kick capacitor
+
+* core pair
+XM1 VBN VBN VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; unit, sets the vbn line
+XM2A GATEP VBN SRC VSS sky130_fd_pr__nfet_01v8 w=4 l=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; one of eight units
+XM2B GATEP VBN SRC VSS sky130_fd_pr__nfet_01v8 w=4 l=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; one of eight units
+XM2C GATEP VBN SRC VSS sky130_fd_pr__nfet_01v8 w=4 l=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; one of eight units
+XM2D GATEP VBN SRC VSS sky130_fd_pr__nfet_01v8 w=4 l=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; one of eight units
+XM2E GATEP VBN SRC VSS sky130_fd_pr__nfet_01v8 w=4 l=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; one of eight units
+XM2F GATEP VBN SRC VSS sky130_fd_pr__nfet_01v8 w=4 l=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; one of eight units
+XM2G GATEP VBN SRC VSS sky130_fd_pr__nfet_01v8 w=4 l=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; one of eight units
+XM2H GATEP VBN SRC VSS sky130_fd_pr__nfet_01v8 w=4 l=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; one of eight units
+* R_B is about 350 kOhm, not 270 kOhm, because the W=4 L=4 unit that the VBN convention fixes runs in
+* moderate inversion and carries more than U_T ln 8 / R_B.
+XRB1 SRC RB1 VSS sky130_fd_pr__res_high_po w=0.69 l=253 ; r_b for 200 na
+XRB2 RB1 RB2 VSS sky130_fd_pr__res_high_po w=0.69 l=253 ; r_b for 200 na
+XRB3 RB2 VSS VSS sky130_fd_pr__res_high_po w=0.69 l=253 ; r_b for 200 na
+
+* pmos mirror
+XM3 VBN GATEP VDDA VDDA sky130_fd_pr__pfet_01v8 w=4 l=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; mirrors into m1
+XM4 GATEP GATEP VDDA VDDA sky130_fd_pr__pfet_01v8 w=4 l=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; matches m3
+
+* vbp line
+* The 2 pF of the VBP line would sit inside the positive loop and stretch its settling past 5 us, so a third
+* branch of I_B makes VBP outside the loop. It costs 0.2 uA.
+XM5 VBP VBN VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; copies i_b
+XM6 VBP VBP VDDA VDDA sky130_fd_pr__pfet_01v8 w=4 l=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; sets the vbp line
+
+* power-down clamps
+XMCP VBP PDAB VDDA VDDA sky130_fd_pr__pfet_01v8 w=1 l=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; slews 2 pf line
+XMCG GATEP PDAB VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=1 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; clamps the core gate
+XMCN VBN PDA VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; slews 1 pf line
+
+* start-up
+* PDAB is taken after PDA, so the holder MH has let go of KICK before the rising PDAB edge (or the supply
+* ramp, with PDAB following VDDA) couples KICK high. MS then pulls GATEP down and MSL the VBP line, until
+* the rising VBN line makes MR discharge KICK. The start-up then draws no static current.
+XMS GATEP KICK VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=2 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; starts the core
+XMSL VBP KICK VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=4 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; slews the 2 pf line
+XMR KICK VBN VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=0.5 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 ; ends kick near final vbn
+XMH KICK PDA VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; holds kick off in power-down
+XCK KICK PDAB sky130_fd_pr__cap_mim_m3_1 w=7 l=7 ; about 100 ff against 20 ff on kick
+
+* wire loads
+* lines across the macro: about 400 um of met1-met2 at 0.1 fF/um
+Cw_VBP VBP VSS 40f
+Cw_VBN VBN VSS 40f
+Cw_PDA PDA VSS 40f
+Cw_PDAB PDAB VSS 40f
+* local nets: about 20 um at 0.1 fF/um
+Cw_PD PD VSS 2f
+Cw_PDN PDN VSS 2f
+Cw_SRC SRC VSS 2f
+Cw_GATEP GATEP VSS 2f
+Cw_KICK KICK VSS 2f
+.ends

@@ -1,0 +1,64 @@
+.subckt stab_core VDDA VSS IN BASE T_THR S_THR T_SIG S_SIG VBP VBN PDA PDAB CMP
+
+* followers
+XMFS VSS IN S_SIG S_SIG sky130_fd_pr__pfet_01v8_lvt w=39 l=4.3 nf=1 ad=11.31 as=11.31 pd=78.58 ps=78.58 $ shift and matching, own well
+XMFA VSS BASE S_THR S_THR sky130_fd_pr__pfet_01v8_lvt w=39 l=4.3 nf=1 ad=11.31 as=11.31 pd=78.58 ps=78.58 $ twin of MFS
+XMIS S_SIG VBP VDDA VDDA sky130_fd_pr__pfet_01v8 w=12 l=8 nf=1 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ 1.5 I_B, long for matching
+XMIT S_THR VBP VDDA VDDA sky130_fd_pr__pfet_01v8 w=12 l=8 nf=1 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ 1.5 I_B, long for matching
+
+* threshold resistors
+XRS1 S_SIG sig_seg1 VSS sky130_fd_pr__res_high_po w=0.69 l=105 $ four segments of 50k
+XRS2 sig_seg1 sig_seg2 VSS sky130_fd_pr__res_high_po w=0.69 l=105
+XRS3 sig_seg2 sig_seg3 VSS sky130_fd_pr__res_high_po w=0.69 l=105
+XRS4 sig_seg3 T_SIG VSS sky130_fd_pr__res_high_po w=0.69 l=105
+XRT1 S_THR thr_seg1 VSS sky130_fd_pr__res_high_po w=0.69 l=105 $ same as R_S
+XRT2 thr_seg1 thr_seg2 VSS sky130_fd_pr__res_high_po w=0.69 l=105
+XRT3 thr_seg2 thr_seg3 VSS sky130_fd_pr__res_high_po w=0.69 l=105
+XRT4 thr_seg3 T_THR VSS sky130_fd_pr__res_high_po w=0.69 l=105
+
+* stage 1
+XM1S stage1_sig T_SIG stage1_tail VSS sky130_fd_pr__nfet_01v8_lvt w=16 l=1.5 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ lvt for tail headroom at ff_hot
+XM1T stage1_thr T_THR stage1_tail VSS sky130_fd_pr__nfet_01v8_lvt w=16 l=1.5 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ lvt for tail headroom at ff_hot
+XM1B stage1_tail VBN VSS VSS sky130_fd_pr__nfet_01v8 w=16 l=4 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ 4 I_B
+XLDS stage1_sig stage1_sig VDDA VDDA sky130_fd_pr__pfet_01v8_lvt w=2 l=5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ diode load, fits ss_cold headroom
+XLXS stage1_sig stage1_thr VDDA VDDA sky130_fd_pr__pfet_01v8_lvt w=0.42 l=5 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ cross ratio 0.21, no hysteresis
+XLDT stage1_thr stage1_thr VDDA VDDA sky130_fd_pr__pfet_01v8_lvt w=2 l=5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ diode load, fits ss_cold headroom
+XLXT stage1_thr stage1_sig VDDA VDDA sky130_fd_pr__pfet_01v8_lvt w=0.42 l=5 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ cross ratio 0.21, no hysteresis
+
+* stage 2
+XM2T stage2_out stage1_thr stage2_tail VSS sky130_fd_pr__nfet_01v8 w=4 l=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ small gate load on stage 1
+XM2S stage2_mirror stage1_sig stage2_tail VSS sky130_fd_pr__nfet_01v8 w=4 l=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ small gate load on stage 1
+XM2B stage2_tail VBN VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=4 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ 2 I_B
+XP2M stage2_mirror stage2_mirror VDDA VDDA sky130_fd_pr__pfet_01v8_lvt w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ mirror, low headroom
+XP2O stage2_out stage2_mirror VDDA VDDA sky130_fd_pr__pfet_01v8_lvt w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ mirror, low headroom
+
+* output buffer
+* The tail is steered between CMP and a dump branch with equal sinks, so the VDDA current is the same with CMP high or low.
+XMBT buffer_tail VBP VDDA VDDA sky130_fd_pr__pfet_01v8 w=6 l=4 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ 1.5 I_B limit
+XMBO CMP stage2_out buffer_tail VDDA sky130_fd_pr__pfet_01v8_lvt w=1 l=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ small switch
+XMBD buffer_dump stage2_mirror buffer_tail VDDA sky130_fd_pr__pfet_01v8_lvt w=1 l=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ small switch
+XMNO CMP VBN VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 0.5 I_B pull-down
+XMND buffer_dump VBN VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ matches CMP sink
+
+* power-down clamps
+XMPD CMP PDA VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ holds CMP low
+XMPU stage2_out PDAB VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=1 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ buffer input to rail
+
+* wire loads
+* estimated as routed length times 0.1 fF/um of met1-met2 in a 150 x 120 um core
+Cw_S_SIG S_SIG VSS 6f
+Cw_S_THR S_THR VSS 6f
+Cw_T_SIG T_SIG VSS 4f
+Cw_T_THR T_THR VSS 4f
+Cw_stage1_sig stage1_sig VSS 3f
+Cw_stage1_thr stage1_thr VSS 3f
+Cw_stage1_tail stage1_tail VSS 2f
+Cw_stage2_out stage2_out VSS 3f
+Cw_stage2_mirror stage2_mirror VSS 3f
+Cw_stage2_tail stage2_tail VSS 2f
+Cw_buffer_tail buffer_tail VSS 1f
+Cw_buffer_dump buffer_dump VSS 1f
+Cw_CMP CMP VSS 5f
+Cw_IN IN VSS 8f
+Cw_BASE BASE VSS 8f
+.ends stab_core
