@@ -16,19 +16,19 @@ STAB level: trip points against the input's resting level, a half-rate ramp, and
 foreach level 0.2 0.3 0.4 0.5
   alterparam vlevel = $level
   reset
-  tran 10n 82u
+  tran 10n 52u
 end
 alterparam vlevel = 0.3
-alterparam rate = 0.25e3
-reset
-tran 10n 142u
 alterparam rate = 0.5e3
+reset
+tran 10n 82u
+alterparam rate = 1e3
 alterparam vlevel = 0.5
 alterparam b0 = 1
 alterparam b1 = 1
 alterparam b2 = 1
 reset
-tran 10n 82u
+tran 10n 52u
 quit
 .endc
 .end

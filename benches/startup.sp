@@ -1,5 +1,9 @@
 stab_bias start-up from power-down release and from a supply ramp
 .include ../spice/stab_bias.spice
+.include ../spice/stab_thr.spice
+.include ../spice/stab_core.spice
+.include ../spice/stab_filter.spice
+.include iref.spice
 
 * gear integration, because trapezoidal ringing in the mos charge currents
 * hides the settling of the supply current
@@ -19,15 +23,21 @@ Vpdr PDR_SOURCE 0 0
 Rpdr PDR_SOURCE PDR 10k
 Xramp VDDR 0 PDR VBPR VBNR PDAR PDABR stab_bias
 
-* line loads
-* replica gates of about 2 pF on vbp and 1 pF on vbn, on their own supplies so that
-* the bias supply current is the block current alone
+* the real line loads: every block that hangs on the bias, on supplies of their own so that
+* the bias supply current is the block current alone, with IREF = 50 nA and IN resting at 0.35 V
 Vload VLOAD 0 {vdd}
 Vloadr VLOADR 0 PWL(0 0 {t_ramp} 0 {t_ramp+ramp} {vdd})
-XLP VLOAD VBP VLOAD VLOAD sky130_fd_pr__pfet_01v8 w=20 l=20 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
-XLN 0 VBN 0 0 sky130_fd_pr__nfet_01v8 w=10 l=17 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
-XLPR VLOADR VBPR VLOADR VLOADR sky130_fd_pr__pfet_01v8 w=20 l=20 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
-XLNR 0 VBNR 0 0 sky130_fd_pr__nfet_01v8 w=10 l=17 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+Vrefs SUP 0 {vdd}
+Vinf INF 0 0.35
+Xref SUP IREF bench_iref thr_mv=10
+Xthr VLOAD 0 IREF 0 0 0 0 PDA PDAB VBP VBN T_MAIN S_THR T_SIG S_SIG stab_thr
+Vmain T_MAIN T_THR 0
+Xcore VLOAD 0 INF BASEF T_THR S_THR T_SIG S_SIG VBP VBN PDA PDAB CMP stab_core
+Xfilter VLOAD 0 INF BASEF 0 PDA PDAB VBP VBN stab_filter
+Xrefr SUP IREFR bench_iref thr_mv=10
+Xthrr VLOADR 0 IREFR 0 0 0 0 PDAR PDABR VBPR VBNR T_THRR S_THRR T_SIGR S_SIGR stab_thr
+Xcorer VLOADR 0 INF BASEFR T_THRR S_THRR T_SIGR S_SIGR VBPR VBNR PDAR PDABR CMPR stab_core
+Xfilterr VLOADR 0 INF BASEFR 0 PDAR PDABR VBPR VBNR stab_filter
 
 * unit sources on both lines into mid-rail
 Vmidr MIDR 0 PWL(0 0 {t_ramp} 0 {t_ramp+ramp} {vdd/2})
@@ -41,7 +51,7 @@ XUPR MPR VBPR VLOADR VLOADR sky130_fd_pr__pfet_01v8 w=4 l=4 nf=1 ad=1.16 as=1.16
 XUNR MNR VBNR 0 0 sky130_fd_pr__nfet_01v8 w=4 l=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 .control
-save i(vdda) i(vddr) i(vmp) i(vmn) i(vmpr) i(vmnr)
+save i(vdda) i(vddr) i(vmain) i(vmp) i(vmn) i(vmpr) i(vmnr)
 tran 10n 40u 0 20n
 
 let t_release = 5u
@@ -76,6 +86,15 @@ if (source[n] lt 50n) | (sink[n] lt 50n)
   let ramp_us = 1e6 * (t_stop - t_ramp_end)
 end
 
+* recovery of I_MAIN to within 1 % after release
+let main = i(vmain)
+let bad = abs(main - main[n]) gt 0.01 * abs(main[n])
+let imain_us = 1e6 * (vecmax(bad * time) - t_release)
+if main[n] lt 25n
+  let imain_us = 1e6 * (t_stop - t_release)
+end
+let imain_na = main[n] * 1e9
+
 * a bias settled before the ramp ends counts as zero
 if release_us lt 0
   let release_us = 0
@@ -93,5 +112,7 @@ echo "ramp_us = $&ramp_us"
 echo "settle_us = $&settle_us"
 echo "ib_na = $&ib_na"
 echo "pd_na = $&pd_na"
+echo "imain_us = $&imain_us"
+echo "imain_na = $&imain_na"
 .endc
 .end

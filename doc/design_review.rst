@@ -1,0 +1,111 @@
+Design review
+=============
+
+The plan was reviewed before any design work by reading it against the specification, its locked limits and the
+kit. A second review of the plan followed later, also by reading only. This table keeps every case that held for the
+plan, its severity, the fix or the reason for none, and the test or run that covers it. Results name the sign-off
+run that made them; "schematic" means the blocks were simulated from their SPICE netlists with estimated wire loads.
+
+First review
+------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 28
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run, and result
+   * - R1
+     - The wake-up figure subtracted the baseline error, so a pedestal left on C_F by the fast-settle switch passed,
+       and a shaped pulse's lag set the figure late.
+     - serious
+     - wake_us is judged only while IN rests, from PD release to the first pulse. The running value is
+       V(T_THR) - V(T_SIG); the final value is the same less V(BASE) - V(IN) at the end of the run.
+     - ``stab.chain`` computes it, with known-answer tests in ``tests/test_chain.py`` (2 mV pedestal reads 30 us,
+       later pulses move nothing, a missing node fails). Chain at every corner: RESULT_R1
+   * - R2
+     - Trip points on a slow ramp included the filter's tracking of the ramp, and negative trip points were found
+       with CMP already high.
+     - serious
+     - A trip point is V(IN) - V(BASE) at the CMP crossing plus the resting V(BASE) - V(IN); the ramp starts 20 mV
+       below the expected trip point; the delay step starts from rest.
+     - Trim bench on all 15 codes with the row trim_monotonic, and the half-rate ramp (row ramp_rate_error):
+       RESULT_R2
+   * - R3
+     - The IREF mirror could not recover from power-down at 50 nA before READY.
+     - serious
+     - Mirror gate charge kept small, fast-settle 24 cycles, READY about 15 us after release.
+     - Chain at thr_mv = 10 at every corner (wake_us), and imain_us printed by the startup bench: RESULT_R3
+   * - R4
+     - The followers left no headroom at ss, 1.62 V and 0 C.
+     - serious
+     - Followers at W/L about 9, pfet_01v8_lvt stage 1 loads, output sources with small saturation voltage.
+     - Level bench at ss_cold, 0.5 V level, thr_mv = 50, code +7 prints head_thr_mv (VDDA - V(T_THR) at the trip)
+       and head_sig_mv (VDDA - V(S_SIG) at IN = 0.7 V): RESULT_R4
+   * - R5
+     - A single PMOS pseudo-resistor followed large hits, so a just-above pulse after a 200 mV hit was missed.
+     - serious
+     - Two PMOS in anti-series with their gate bias referred to their common source.
+     - Chain prints base_shift_mv, the rise of BASE 19 us after one 200 mV hit (row hit_recovery, 0.5 mV), and
+       its pulse train holds a just-above pulse 20 us after the 200 mV one: RESULT_R5
+   * - R6
+     - The threshold moved with the resistor corner while the chain's pulses did not.
+     - serious
+     - Every bench makes IREF as thr_mv across a res_high_po laid like R_T, mirrored out by a pfet.
+     - Chain at ss_cold and ff_hot, and the level bench prints the absolute trip points (trip_min_mv,
+       trip_max_mv): RESULT_R6
+   * - R7
+     - Sequencer current against both power budgets.
+     - minor
+     - Seven flip-flops, clock stopped after READY and in power-down by one dlclkp, long-channel VDDA rebuffers.
+     - Chain prints VDDA and VDDD currents apart, awake (idda_ua, iddd_ua) and in power-down (idda_pd_na,
+       iddd_pd_na): RESULT_R7
+   * - R8
+     - The trim range had no margin at 0 C.
+     - minor
+     - I_U sized from the simulated I_B for a 2.0 mV step at 27 C.
+     - Trim bench at ss_cold prints span_mv (codes -7 to +7) and the rows trim_range_positive and
+       trim_range_negative hold each side to 12 mV: RESULT_R8
+
+Second review
+-------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 28
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run, and result
+   * - S1
+     - A hit at the top of its pulse when the fast-settle switch opens leaves BASE up to 200 mV high, and the
+       pseudo-resistor takes milliseconds to bring it back while READY unmasks HIT.
+     - serious
+     - None yet. The suggested fix, testing BASE against IN before READY and closing the switch again, needs a
+       sequencer state and a comparator mode that are not built.
+     - Not simulated yet; open on the pending list as fs_opening_hit.
+   * - S2
+     - If VDDD rises with PD low, the registers start in any state and the sequencer can hold READY high with the
+       bias off.
+     - serious
+     - The port table states that PD must be high while the supplies rise and until both are in range.
+     - A rule of use, so no bench covers it; the reset test is not built yet.
+   * - S3
+     - With CLK running in power-down, the clocked flip-flops draw more than the 50 nA limit.
+     - serious
+     - The clock gate's enable is low while PD is high, so the registers see no clock in power-down, and the port
+       table states that CLK must be held low while PD is high.
+     - The chain stops CLK in power-down, as the row requires; a run with CLK running was not made.
+   * - S4
+     - The trim figure divided the largest step by the mean step of the same sweep, so a wrong step size or range
+       passed.
+     - serious
+     - trim.step_ratio divides by a fixed 2.0 mV at every corner, and the rows trim_range_positive and
+       trim_range_negative need 12 mV from code 0 to each end.
+     - ``stab.trips`` with tests in ``tests/test_trips.py`` (steps of 4 mV read 2.0, steps of 1.2 mV give an
+       8.4 mV range); trim bench at every corner: RESULT_S4
