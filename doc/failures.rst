@@ -44,6 +44,34 @@ Start-up bench passed the planted fault
    the stuck-on kick draws a steady 9 uA. Fix: the bench also watches a source on each bias line and gives the whole
    run when they end below 50 nA.
 
+Start-up too slow with the real line loads
+   With the consumers (stab_thr, stab_core, stab_filter) on its lines in place of replica gates, the bias settled in
+   8.07 us at tt against the 5 us limit. Cause: about 5 pF of real gate on VBP, slewed by a single I_B branch. Fix: a
+   pull-down on VBP armed by the PDAB edge that stops when a copy of a VBP unit matches a copy of the core current,
+   disarmed by the core current itself, and a VBP branch of two units (2 I_B, 0.2 uA more). The start-up bench then
+   settles in 2.9 to 3.4 us at the three corners.
+
+Pull-down overshoot at ss_cold
+   With an equal-width sense sink and a W = 16 pull, VBP overshot 65 mV below final and recovered only through the
+   diode's slow tail (5.9 us). Fix: a 3.5 um sense sink and a W = 8 pull.
+
+Slow disarm at ss_cold
+   A W = 1, L = 4 discharge of the arming node left the comparison current in the supply until about 6 us. Fix: W = 2.
+
+Model bin of a wide line device
+   One W = 8 device in place of two W = 4 units fell into another model bin and read 279 nA instead of 204 nA. Fix:
+   repeated W = 4 instances.
+
+Start-up bench
+--------------
+
+I_MAIN recovery set by the bench reference
+   The start-up bench read 21.5 us for I_MAIN to come within 1 % after release at IREF = 50 nA. Cause: the bench
+   reference's output pfet (W = 50, L = 20) is at zero drain voltage in power-down and kicks its own 1000 um^2 gate
+   node when the macro releases the pin; that node recovers with about 4 us time constant at 50 nA. The macro's
+   mirror recovered in under 5 us from a stiff source. Fix: the reference's output gate is driven through a bench
+   buffer, after which I_MAIN recovers in 2.2 us at tt.
+
 stab_core
 ---------
 
