@@ -62,6 +62,45 @@ Model bin of a wide line device
    One W = 8 device in place of two W = 4 units fell into another model bin and read 279 nA instead of 204 nA. Fix:
    repeated W = 4 instances.
 
+stab_thr
+--------
+
+Mirror ratio error of 3 %
+   Cause: DIBL in the first NMOS pair (W = 1, L = 4), whose diode and mirror drains sit at different voltages. Fix:
+   NMOS W = 0.42, L = 18 and PMOS W = 7, L = 3.5; the ratio is within 0.9 % at nominal levels and the mirror still
+   recovers in under 6 us.
+
+No operating point at ss_cold in power-down
+   Cause: a singular matrix with the NMOS at W = 0.42, L = 20. Fix: L = 18.
+
+Trim unit current not proportional to width
+   Cause: narrow pfets (W = 0.42 to 0.55) give more current than W = 1. Fix: two series L = 20 devices per unit,
+   width tuned to 0.665 um for a 2.0 mV step.
+
+stab_filter
+-----------
+
+Unit current sized a thousand times too small
+   Cause: an arithmetic slip; 0.3 to 3 ms on 4 pF needs a unit current of about 70 to 700 pA. Fix: the pair and its
+   bias resized.
+
+Off fast-settle pfet leaked into IN and BASE
+   About 0.1 pA flowed through the off switch. Cause: GIDL of pfet_01v8 with its gate at VDDA. Fix: pfet_01v8_lvt for
+   the switch and its dummy.
+
+Default gmin hides the pseudo-resistor
+   Cause: ngspice's default gmin of 1e-12 S per junction gives about 0.2 pA at 0.2 V, comparable to the smallest
+   unit currents. Fix so far: the filter's block decks ran at gmin = 1e-15; the chain runs at the default.
+
+Time constant spread over corners and levels
+   tau_F ran from 0.53 ms (ff_hot) to 13.4 ms (ss_cold, IN = 0.2 V) against 0.3 to 3 ms. Cause: with all-lvt loop
+   devices the diodes were not saturated at ff_hot, and at ss_cold with IN = 0.2 V the gate sits at 0.022 V, so its
+   sink runs in triode. Partial fix: regular-vt follower and second diode.
+
+Large hits moved BASE by 0.67 to 1.3 mV
+   Cause: charge on the common node X of a wide pair (W = 60) drained through the saturated devices into BASE after
+   the hit. Fix: pair cut to W = 8, L = 1, giving 0.24 to 0.52 mV.
+
 Start-up bench
 --------------
 
