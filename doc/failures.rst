@@ -93,13 +93,58 @@ Default gmin hides the pseudo-resistor
    unit currents. Fix so far: the filter's block decks ran at gmin = 1e-15; the chain runs at the default.
 
 Time constant spread over corners and levels
-   tau_F ran from 0.53 ms (ff_hot) to 13.4 ms (ss_cold, IN = 0.2 V) against 0.3 to 3 ms. Cause: with all-lvt loop
-   devices the diodes were not saturated at ff_hot, and at ss_cold with IN = 0.2 V the gate sits at 0.022 V, so its
-   sink runs in triode. Partial fix: regular-vt follower and second diode.
+   tau_F ran from 0.53 ms (ff_hot) to 13.4 ms (ss_cold, IN = 0.2 V) against the plan's 0.3 to 3 ms. Cause: with
+   all-lvt loop devices the diodes were not saturated at ff_hot, and at ss_cold with IN = 0.2 V the gate sits at
+   0.022 V, so its sink runs in triode. Partial fix: regular-vt follower and second diode. Still open at ss_cold; a
+   second version of the gate bias, below, was tried and not kept.
 
 Large hits moved BASE by 0.67 to 1.3 mV
    Cause: charge on the common node X of a wide pair (W = 60) drained through the saturated devices into BASE after
    the hit. Fix: pair cut to W = 8, L = 1, giving 0.24 to 0.52 mV.
+
+The entries from here to the end of this section belong to a second version of the gate bias, in which a small
+amplifier holds an lvt replica of the pair's source at X + n U_T ln 10. It brought tau_F within 0.72 to 2.24 ms at
+the three corners and the one-hit shift under 0.5 mV in its block decks, and was then taken out, for the last entry.
+
+Translinear gate bias did not cancel its thresholds
+   The lvt diode of the first gate bias had only 11 to 23 mV across it at ff_hot and ran in triode, its follower ran in
+   moderate inversion while the other diode was in weak inversion, and at ss_cold with IN = 0.2 V the gate sink ran
+   in triode. An all-lvt version gave tau_F of 0.01 ms at ff_hot. Fix: the gate is driven by a small amplifier that
+   holds an lvt replica of the pair's source at X + n U_T ln 10, so the lvt threshold cancels and the unit current
+   follows I_B.
+
+Amplifier output could not rise above its tail
+   A mirror-loaded amplifier gave tau_F of 0.04 to 0.07 ms at ff_hot, where the gate must sit about 0.2 V above X.
+   Fix: a symmetric output stage.
+
+Fatal model error at ss
+   pfet_01v8 at W = 0.42, L = 20 stops ngspice at ss (negative Pclm). Fix: W = 0.665, L = 20 devices.
+
+Gate loop oscillated
+   The gate couples into X through the pair, a positive path around the loop; X swung by tens of millivolts and the
+   fast-settle pedestal ranged from -0.83 to +0.42 mV. Fix: a GATE-to-P capacitor, so the replica follows the gate
+   faster than X does.
+
+Hit shift of 0.5 to 1.1 mV with the loop bias
+   X was left high after a 200 mV hit and half of its charge went into BASE. Fix: IN-to-X and X-to-GATE capacitors,
+   pair W from 40 to 16, and a larger amplifier tail; the shift is now 0.17 to 0.43 mV over the three corners.
+
+BASE drifted 3.7 mV after fast-settle from 0.6 V
+   X was still settling through its coupling capacitor when the switch opened. Fix: a small nfet ties X to IN while
+   FS is asserted.
+
+Filter current 63 nA at ff_hot
+   Fix: the amplifier tail made of two series devices (L = 20 and 8), now 47 nA.
+
+Loop-biased filter left BASE below IN after fast-settle
+   In the chain at tt, BASE drifted 1.5 to 2.4 mV below IN over the tens of microseconds after the fast-settle
+   switch opened, so the threshold was more than 1 mV from its final value at the first pulse and wake_us read 30 us
+   at both thresholds (limit 20 us). The same happened with gmin = 1e-15, so it is not the simulator's junction
+   conductance. Cause not isolated: the amplifier loop and the X reset switch settle slowly through the coupling
+   capacitors after the switch opens. The level bench at ss_cold also tripped at 5 to 7 mV instead of 50 mV at the
+   0.4 and 0.5 V levels with this version, when IN stepped to the start of the ramp. Fix: the first version of the
+   filter was put back; the chain then wakes in
+   14.75 us at every corner. The time constant at ss_cold stays open.
 
 Start-up bench
 --------------

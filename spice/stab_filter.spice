@@ -1,44 +1,23 @@
 .subckt stab_filter VDDA VSS IN BASE FS PDA PDAB VBP VBN
 
 * pseudo-resistor pair, well at X
-XMRA IN GATE X X sky130_fd_pr__pfet_01v8_lvt w=16 l=0.5 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ low density, gate off the floor
-XMRB BASE GATE X X sky130_fd_pr__pfet_01v8_lvt w=16 l=0.5 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ matches XMRA
+XMRA IN GATE X X sky130_fd_pr__pfet_01v8_lvt w=8 l=1 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ lvt, small x-node charge
+XMRB BASE GATE X X sky130_fd_pr__pfet_01v8_lvt w=8 l=1 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ matches XMRA
 
-* gate bias loop
-* The OTA holds the replica source P at X plus n U_T ln 10, set by the 1:10 lvt input pair, so the pair runs at
-* a fixed fraction of the replica current density whatever the lvt threshold does. GATE must reach from about
-* 25 mV (ss, 0 C, IN = 0.2 V) to 0.2 V above X (ff, 70 C), which a mirror-loaded pair cannot drive, hence the
-* symmetric output.
-XMRP VSS GATE P P sky130_fd_pr__pfet_01v8_lvt w=19.6 l=0.5 nf=1 ad=5.684 as=5.684 pd=39.78 ps=39.78 $ replica, sets the unit current
-XMA1 A X T T sky130_fd_pr__pfet_01v8_lvt w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ dense input, small load on x
-XMA2 B P T T sky130_fd_pr__pfet_01v8_lvt w=20 l=1 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ ten times XMA1
-XMA3 A A VSS VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ low vgs, input headroom at ff
-XMA4 GATE A VSS VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ matches XMA3
-XMA5 B B VSS VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ matches XMA3
-XMA6 C B VSS VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ matches XMA3
-XMA7 C C VDDA VDDA sky130_fd_pr__pfet_01v8 w=2 l=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ top mirror
-XMA8 GATE C VDDA VDDA sky130_fd_pr__pfet_01v8 w=2 l=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ matches XMA7
-XMST1 T1 VBP VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.665 l=20 nf=1 ad=0.193 as=0.193 pd=1.91 ps=1.91 $ tail, about 14 nA
-XMST2 T VBP T1 VDDA sky130_fd_pr__pfet_01v8 w=0.665 l=8 nf=1 ad=0.193 as=0.193 pd=1.91 ps=1.91 $ tail, about 14 nA
-XMSP1 P1 VBP VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.665 l=20 nf=1 ad=0.193 as=0.193 pd=1.91 ps=1.91 $ replica, about 5 nA
-XMSP2 P2 VBP P1 VDDA sky130_fd_pr__pfet_01v8 w=0.665 l=20 nf=1 ad=0.193 as=0.193 pd=1.91 ps=1.91 $ replica, about 5 nA
-XMSP3 P3 VBP P2 VDDA sky130_fd_pr__pfet_01v8 w=0.665 l=20 nf=1 ad=0.193 as=0.193 pd=1.91 ps=1.91 $ replica, about 5 nA
-XMSP4 P VBP P3 VDDA sky130_fd_pr__pfet_01v8 w=0.665 l=20 nf=1 ad=0.193 as=0.193 pd=1.91 ps=1.91 $ replica, about 5 nA
-
-* hit tracking
-* GATE couples to X through the pair, which feeds back positively around the OTA above a few kHz. XCGP keeps
-* P moving with GATE faster than X does, so the loop stays negative. XCXI and XCXG let X and GATE follow a hit
-* on IN and fall back with it, so X is not left for the pair to discharge into BASE.
-XCXG X GATE sky130_fd_pr__cap_mim_m3_1 w=10 l=10 $ about 200 fF
-XCXI IN X sky130_fd_pr__cap_mim_m3_1 w=7 l=7 $ about 100 fF
-XCGP GATE P sky130_fd_pr__cap_mim_m3_1 w=12 l=12 $ about 290 fF
+* translinear gate bias
+* The loop X -> F -> H -> GATE crosses one follower up and two diodes down. XMFA and XMDC are
+* regular pfets so their thresholds cancel, and the lvt diode XMDB stands in for the pair.
+* XMDC sets the unit current. Only the gate of XMFA touches X.
+XMFA VSS X F F sky130_fd_pr__pfet_01v8 w=8 l=1 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ follower, regular vt
+XMDB H H F F sky130_fd_pr__pfet_01v8_lvt w=60 l=1 nf=1 ad=17.4 as=17.4 pd=120.6 ps=120.6 $ lvt replica of the pair, weak inversion
+XMDC GATE GATE H H sky130_fd_pr__pfet_01v8 w=10 l=1 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ width sets the unit current
+XMSF F VBP VDDA VDDA sky130_fd_pr__pfet_01v8 w=1 l=10 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ about 40 nA from VBP
+XMSH H VBN VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=18 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ about 5 nA from VBN
+XMSG GATE VBN VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=18 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ about 5 nA from VBN
 
 * power-down clamps
+XMPH H PDA VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ clamp only, low leakage
 XMPG GATE PDA VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ clamp only, low leakage
-XMPA A PDA VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ clamp only, low leakage
-XMPB B PDA VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ clamp only, low leakage
-XMPC C PDAB VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=1 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ clamp only, low leakage
-XMPP P PDA VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ clamp only, low leakage
 
 * filter capacitor
 XCF BASE VSS sky130_fd_pr__cap_mim_m3_1 w=44.6 l=44.6 $ 4 pF
@@ -55,28 +34,20 @@ XMTP IN FS_B BASE VDDA sky130_fd_pr__pfet_01v8_lvt w=0.84 l=0.5 nf=1 ad=0.244 as
 XMDN BASE FS_B BASE VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ half-size dummy
 XMDP BASE FS_ON BASE VDDA sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.5 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ half-size dummy
 
-* x reset during fast-settle
-* X is tied to IN while FS is asserted. Otherwise X, which only the pair discharges, can still be settling
-* from a start far from IN when the switch opens, and half of that charge lands on BASE.
-XMXN IN FS_ON X VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ small, x carries little charge
-XMXD X FS_B X VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.25 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ half-area dummy
-
 * wire loads
 * input and base, about 100 um of met1-met2 at 0.1 fF/um
 Cw_IN IN VSS 10f
 Cw_BASE BASE VSS 10f
-* gate bias nodes, about 30 um of met1 each at 0.1 fF/um
+* bias loop nodes, about 30 um of met1 each at 0.1 fF/um
 Cw_X X VSS 3f
-Cw_P P VSS 3f
-Cw_A A VSS 3f
-Cw_B B VSS 3f
-Cw_C C VSS 3f
-Cw_T T VSS 3f
+Cw_F F VSS 3f
+Cw_H H VSS 3f
 Cw_GATE GATE VSS 3f
 * switch controls, about 40 um of met1 each at 0.1 fF/um
 Cw_FS_ON FS_ON VSS 4f
 Cw_FS_B FS_B VSS 4f
-* bias line, about 60 um of met2 at 0.1 fF/um
+* bias lines, about 60 um of met2 each at 0.1 fF/um
 Cw_VBP VBP VSS 6f
+Cw_VBN VBN VSS 6f
 
 .ends stab_filter

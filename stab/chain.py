@@ -7,7 +7,7 @@ from pathlib import Path
 
 import numpy as np
 
-from .waves import deck_parameters, read_table
+from .waves import deck_parameters, read_table, report
 
 SETTLED_V = 1e-3
 
@@ -92,14 +92,7 @@ def main(argv=None):
     parser.add_argument("--deck", default="run.sp")
     args = parser.parse_args(argv)
     folder = Path(args.dir)
-    try:
-        found = figures(folder / args.table, folder / args.deck)
-    except (OSError, ValueError) as error:
-        print(f"chain figures: {error}", file=sys.stderr)
-        return 1
-    for name, value in found.items():
-        print(f"{name} = {value:.6g}")
-    return 0
+    return report(lambda: figures(folder / args.table, folder / args.deck), "chain figures")
 
 
 if __name__ == "__main__":

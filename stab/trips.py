@@ -6,6 +6,8 @@ import re
 import sys
 from pathlib import Path
 
+from .waves import report
+
 NOMINAL_STEP_MV = 2.0
 RANGE_MV = 12.0
 LINE = re.compile(r"^\s*(\w+)\s*=\s*(\S+)")
@@ -86,14 +88,8 @@ def main(argv=None):
     parser.add_argument("--log", default=None)
     args = parser.parse_args(argv)
     path = Path(args.log or Path(os.environ.get("SIGNOFF_DIR", ".")) / "run.log")
-    try:
-        found = (level_figures if args.bench == "level" else trim_figures)(path.read_text())
-    except (OSError, ValueError) as error:
-        print(f"{args.bench} figures: {error}", file=sys.stderr)
-        return 1
-    for name, value in found.items():
-        print(f"{name} = {value:.6g}")
-    return 0
+    compute = level_figures if args.bench == "level" else trim_figures
+    return report(lambda: compute(path.read_text()), f"{args.bench} figures")
 
 
 if __name__ == "__main__":

@@ -1,6 +1,7 @@
 """Reading ngspice's wrdata tables and the schedule parameters of a deck."""
 
 import re
+import sys
 
 import numpy as np
 
@@ -51,3 +52,15 @@ def deck_parameters(path, names):
     if missing:
         raise ValueError(f"{path} sets no numeric .param {', '.join(missing)}")
     return {name: found[name.lower()] for name in names}
+
+
+def report(compute, label):
+    """Print the figures that compute() returns as name = value, or say why there are none and return 1."""
+    try:
+        found = compute()
+    except (OSError, ValueError) as error:
+        print(f"{label}: {error}", file=sys.stderr)
+        return 1
+    for name, value in found.items():
+        print(f"{name} = {value:.6g}")
+    return 0
