@@ -20,7 +20,11 @@ XMPH H PDA VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 nf=1 ad=0.122 as=0.122 pd=
 XMPG GATE PDA VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ clamp only, low leakage
 
 * filter capacitor
-XCF BASE VSS sky130_fd_pr__cap_mim_m3_1 w=44.6 l=44.6 $ 4 pF
+* C_F is 5 pF rather than 4, so one 200 mV hit moves BASE by under 0.5 mV at ff_hot as well
+XCF1 BASE VSS sky130_fd_pr__cap_mim_m3_1 w=25 l=25 $ one of four 1.25 pf units
+XCF2 BASE VSS sky130_fd_pr__cap_mim_m3_1 w=25 l=25 $ one of four 1.25 pf units
+XCF3 BASE VSS sky130_fd_pr__cap_mim_m3_1 w=25 l=25 $ one of four 1.25 pf units
+XCF4 BASE VSS sky130_fd_pr__cap_mim_m3_1 w=25 l=25 $ one of four 1.25 pf units
 
 * fast-settle control rebuffer
 XIFN FS_B FS VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ long channel, leakage

@@ -1,0 +1,42 @@
+import sys
+from pathlib import Path
+
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "scripts"))
+
+from results_table import table, worst  # noqa: E402
+
+MAX_ROW = {"name": "delay", "max": 500, "unit": "ns"}
+MIN_ROW = {"name": "range", "min": 12, "unit": "mV"}
+
+
+@pytest.mark.parametrize("values", [[250.0, 300.0], [300.0, 250.0]])
+def test_worst_of_a_max_row_is_the_largest_in_either_order(values):
+    assert worst(MAX_ROW, values) == 300.0
+
+
+@pytest.mark.parametrize("values", [[13.0, 16.0], [16.0, 13.0]])
+def test_worst_of_a_min_row_is_the_smallest_in_either_order(values):
+    assert worst(MIN_ROW, values) == 13.0
+
+
+def test_two_sided_row_takes_the_least_margin():
+    row = {"name": "shift", "min": 0.7, "max": 1.3}
+    assert worst(row, [0.75, 1.2]) == 0.75
+    assert worst(row, [1.25, 0.9]) == 1.25
+
+
+def test_table_places_values_by_corner_and_judges_them():
+    records = [{"row": "delay", "where": "tt", "value": "250"},
+               {"row": "delay", "where": "ff_hot", "value": "510"},
+               {"row": "range", "where": "ss_cold thr_mv=50", "value": "13.1"}]
+    text = table([MAX_ROW, MIN_ROW, {"name": "model", "max": 1}], records).splitlines()
+    assert text[2] == "| delay | max 500 ns | 250 |  | 510 | schematic | missed |"
+    assert text[3] == "| range | min 12 mV |  | 13.1 |  | schematic | met |"
+    assert text[4] == "| model | max 1 |  |  |  | not built yet | open |"
+
+
+def test_unknown_corner_fails():
+    with pytest.raises(ValueError):
+        table([MAX_ROW], [{"row": "delay", "where": "nokit_corner", "value": "1"}])
