@@ -3,6 +3,7 @@ HD := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd
 LIBERTY := $(HD)/lib/sky130_fd_sc_hd__tt_025C_1v80.lib
 PYTHON ?= python3
 CORNER ?= tt
+ARGS ?=
 BENCHES := chain delay level offset trim startup
 
 .PHONY: all seq test signoff ci clean $(addprefix sim-,$(BENCHES))
@@ -22,7 +23,7 @@ test: seq
 	$(PYTHON) -m pytest -q tests
 
 $(addprefix sim-,$(BENCHES)): sim-%: seq
-	signoff sim signoff/stab.toml $* --corner $(CORNER)
+	signoff sim signoff/stab.toml $* --corner $(CORNER) $(ARGS)
 
 signoff: seq
 	signoff run signoff/stab.toml

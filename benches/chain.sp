@@ -12,6 +12,9 @@ STAB chain: wake-up, power, power-down current and detection at one threshold
 .param a_above={max(thr_mv+5, 1.25*thr_mv)*1m}
 .param a_far=0.2
 
+* review cases, off in the sign-off runs: a 200 mV pulse peaking as FS opens, and CLK running in power-down
+.param a_open=0 t_open=22u clk_in_pd=0
+
 * supplies; the reference has its own, so IREF is counted at its pin
 Vdda VDDA 0 {vdd}
 Vddd VDDD 0 {vddd}
@@ -23,6 +26,7 @@ Viref IREF_SRC IREF 0
 Bin INS 0 V = vlevel
 + + a_below*pulse_shape((time-t_below)/tau) + a_above*pulse_shape((time-t_above)/tau)
 + + a_far*pulse_shape((time-t_far)/tau) + a_above*pulse_shape((time-t_after)/tau)
++ + {a_open}*pulse_shape((time-t_open)/tau)
 .func pulse_shape(x) {u(x)*x*exp(1-x)}
 Rin INS IN 10k
 
@@ -36,7 +40,7 @@ Rtn TRIMS TRIM_NEG 10k
 * power-down, then the clock from release
 Vpd PDS 0 pwl(0 {vddd} {t_release} {vddd} {t_release+2n} 0)
 Rpd PDS PD 10k
-Vclk CLKS 0 pulse(0 {vddd} {t_release+0.25u} 2n 2n 248n 500n)
+Vclk CLKS 0 pulse(0 {vddd} {(1-clk_in_pd)*t_release+0.25u} 2n 2n 248n 500n)
 Rclk CLKS CLK 1k
 
 Xdut VDDA VDDD 0 IN IREF TRIM0 TRIM1 TRIM2 TRIM_NEG PD CLK HIT READY stab
@@ -64,7 +68,7 @@ Xload_ready READY 0 0 VDDD VDDD READY_B sky130_fd_sc_hd__inv_1
 * baseline rise left by the 200 mV hit, read just before the pulse 20 us after it
 .meas tran base_rest find v(xdut.xana.base) at={t_far-1u}
 .meas tran base_hit find v(xdut.xana.base) at={t_after-1u}
-.meas tran base_shift_mv param='(base_hit-base_rest)*1e3'
+.meas tran base_shift_mv param='abs(base_hit-base_rest)*1e3'
 
 .control
 set wr_singlescale

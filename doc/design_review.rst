@@ -25,7 +25,7 @@ First review
      - wake_us is judged only while IN rests, from PD release to the first pulse. The running value is
        V(T_THR) - V(T_SIG); the final value is the same less V(BASE) - V(IN) at the end of the run.
      - ``stab.chain`` computes it, with known-answer tests in ``tests/test_chain.py`` (2 mV pedestal reads 30 us,
-       later pulses move nothing, a missing node fails). Chain at every corner: RESULT_R1
+       later pulses move nothing, a missing node fails). Chain at every corner: 14.75 us at tt, ss_cold and ff_hot at both thresholds, set by READY (sign-off run of 2026-12-24).
    * - R2
      - Trip points on a slow ramp included the filter's tracking of the ramp, and negative trip points were found
        with CMP already high.
@@ -33,42 +33,42 @@ First review
      - A trip point is V(IN) - V(BASE) at the CMP crossing plus the resting V(BASE) - V(IN); the ramp starts 20 mV
        below the expected trip point; the delay step starts from rest.
      - Trim bench on all 15 codes with the row trim_monotonic, and the half-rate ramp (row ramp_rate_error):
-       RESULT_R2
+       monotonic at every corner at thr_mv = 50 (smallest step 1.87 mV, ss_cold) and at tt and ff_hot at thr_mv = 10 through trip points down to -4.6 mV (smallest step 2.04 mV); half-rate error at most 0.14 mV (sign-off run of 2026-12-24).
    * - R3
      - The IREF mirror could not recover from power-down at 50 nA before READY.
      - serious
      - Mirror gate charge kept small, fast-settle 24 cycles, READY about 15 us after release.
-     - Chain at thr_mv = 10 at every corner (wake_us), and imain_us printed by the startup bench: RESULT_R3
+     - Chain at thr_mv = 10 at every corner (wake_us), and imain_us printed by the startup bench: wake_us 14.75 us at thr_mv = 10 at every corner; I_MAIN within 1 % in 2.19 us (tt), 2.91 us (ss_cold) and 1.61 us (ff_hot) (sign-off run of 2026-12-24).
    * - R4
      - The followers left no headroom at ss, 1.62 V and 0 C.
      - serious
      - Followers at W/L about 9, pfet_01v8_lvt stage 1 loads, output sources with small saturation voltage.
      - Level bench at ss_cold, 0.5 V level, thr_mv = 50, code +7 prints head_thr_mv (VDDA - V(T_THR) at the trip)
-       and head_sig_mv (VDDA - V(S_SIG) at IN = 0.7 V): RESULT_R4
+       and head_sig_mv (VDDA - V(S_SIG) at IN = 0.7 V): 490 mV and 353 mV at ss_cold, so neither estimate of the review held: the followers keep their sources well inside the supply (sign-off run of 2026-12-24).
    * - R5
      - A single PMOS pseudo-resistor followed large hits, so a just-above pulse after a 200 mV hit was missed.
      - serious
      - Two PMOS in anti-series with their gate bias referred to their common source.
-     - Chain prints base_shift_mv, the rise of BASE 19 us after one 200 mV hit (row hit_recovery, 0.5 mV), and
-       its pulse train holds a just-above pulse 20 us after the 200 mV one: RESULT_R5
+     - Chain prints base_shift_mv, the move of BASE 19 us after one 200 mV hit (row hit_recovery, 0.5 mV), and
+       its pulse train holds a just-above pulse 20 us after the 200 mV one: 0.20 mV (tt), 0.15 mV (ss_cold) and 0.45 mV (ff_hot) with C_F = 5 pF, and no error in the pulse train at any corner (sign-off run of 2026-12-24). With C_F = 4 pF it was 0.56 mV at ff_hot, see the failure log.
    * - R6
      - The threshold moved with the resistor corner while the chain's pulses did not.
      - serious
      - Every bench makes IREF as thr_mv across a res_high_po laid like R_T, mirrored out by a pfet.
      - Chain at ss_cold and ff_hot, and the level bench prints the absolute trip points (trip_min_mv,
-       trip_max_mv): RESULT_R6
+       trip_max_mv): no error at ss_cold or ff_hot; trip points 48.7 to 51.7 mV at thr_mv = 50 and 10.9 to 11.4 mV at thr_mv = 10 over the three corners (sign-off run of 2026-12-24).
    * - R7
      - Sequencer current against both power budgets.
      - minor
      - Seven flip-flops, clock stopped after READY and in power-down by one dlclkp, long-channel VDDA rebuffers.
      - Chain prints VDDA and VDDD currents apart, awake (idda_ua, iddd_ua) and in power-down (idda_pd_na,
-       iddd_pd_na): RESULT_R7
+       iddd_pd_na): awake at thr_mv = 50, tt: 3.60 uA on VDDA and 0.028 uA on VDDD (6.97 uW with IREF); power-down at ff_hot: 0.31 nA on VDDA and 1.54 nA on VDDD (sign-off run of 2026-12-24).
    * - R8
      - The trim range had no margin at 0 C.
      - minor
      - I_U sized from the simulated I_B for a 2.0 mV step at 27 C.
      - Trim bench at ss_cold prints span_mv (codes -7 to +7) and the rows trim_range_positive and
-       trim_range_negative hold each side to 12 mV: RESULT_R8
+       trim_range_negative hold each side to 12 mV: 26.1 mV at ss_cold, 13.06 mV above and 13.07 mV below code 0 (sign-off run of 2026-12-24).
 
 Second review
 -------------
@@ -88,19 +88,26 @@ Second review
      - serious
      - None yet. The suggested fix, testing BASE against IN before READY and closing the switch again, needs a
        sequencer state and a comparator mode that are not built.
-     - Not simulated yet; open on the pending list as fs_opening_hit.
+     - The chain with a 200 mV pulse peaking as FS opens (``make sim-chain ARGS="--at a_open=0.2"``, tt): BASE
+       rested 195 mV above IN, wake_us read 30 us and three hits were missed at each threshold, so the case holds.
+       Open on the pending list as fs_opening_hit.
    * - S2
      - If VDDD rises with PD low, the registers start in any state and the sequencer can hold READY high with the
        bias off.
      - serious
      - The port table states that PD must be high while the supplies rise and until both are in range.
-     - A rule of use, so no bench covers it; the reset test is not built yet.
+     - An Icarus run of rtl/stab_seq.sv with the kit's cell models, the synchroniser started at 00 and the counter
+       at 28 with PD low, by hand and not kept as a test: after 20 us READY was still high with PD_A high and the
+       clock stopped, so the case holds. It is a rule of use; the reset test is not built yet.
    * - S3
      - With CLK running in power-down, the clocked flip-flops draw more than the 50 nA limit.
      - serious
      - The clock gate's enable is low while PD is high, so the registers see no clock in power-down, and the port
        table states that CLK must be held low while PD is high.
-     - The chain stops CLK in power-down, as the row requires; a run with CLK running was not made.
+     - The chain at ff_hot with CLK running through power-down (``make sim-chain CORNER=ff_hot
+       ARGS="--at clk_in_pd=1"``): 53.1 nA, of which 52.8 nA on VDDD, against 1.85 nA with CLK stopped, so the case
+       held even with the gated clock and the rule of use stands. The sign-off chain stops CLK in power-down, as the
+       row requires.
    * - S4
      - The trim figure divided the largest step by the mean step of the same sweep, so a wrong step size or range
        passed.
@@ -108,4 +115,4 @@ Second review
      - trim.step_ratio divides by a fixed 2.0 mV at every corner, and the rows trim_range_positive and
        trim_range_negative need 12 mV from code 0 to each end.
      - ``stab.trips`` with tests in ``tests/test_trips.py`` (steps of 4 mV read 2.0, steps of 1.2 mV give an
-       8.4 mV range); trim bench at every corner: RESULT_S4
+       8.4 mV range); trim bench at every corner: largest step ratio 1.149 (ff_hot), each side at least 13.06 mV (sign-off run of 2026-12-24).

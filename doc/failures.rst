@@ -102,6 +102,14 @@ Large hits moved BASE by 0.67 to 1.3 mV
    Cause: charge on the common node X of a wide pair (W = 60) drained through the saturated devices into BASE after
    the hit. Fix: pair cut to W = 8, L = 1, giving 0.24 to 0.52 mV.
 
+Large hit left BASE 0.56 mV high at ff_hot
+   The row hit_recovery (0.5 mV) was missed at ff_hot in the sign-off run with C_F = 4 pF: BASE stood 0.564 mV
+   higher 19 us after one 200 mV hit at thr_mv = 10 (0.19 mV at ss_cold, 0.25 mV at tt). Cause: the pseudo-resistor's
+   unit current is largest at ff_hot (tau_F 0.55 ms), so the saturated current during the hit and the charge left on
+   X move more charge into C_F. Attempts: the pair cut from W = 60 to W = 8 (block deck, 0.52 mV); the loop-biased
+   gate below (block deck, 0.43 mV, not kept); C_F raised from 4 to 5 pF as four 1.25 pF units, which gave 0.452 mV
+   at thr_mv = 10 and 0.446 mV at thr_mv = 50 in the chain at ff_hot, with wake-up and detection unchanged.
+
 The entries from here to the end of this section belong to a second version of the gate bias, in which a small
 amplifier holds an lvt replica of the pair's source at X + n U_T ln 10. It brought tau_F within 0.72 to 2.24 ms at
 the three corners and the one-hit shift under 0.5 mV in its block decks, and was then taken out, for the last entry.

@@ -6,7 +6,7 @@ level, and a continuous comparator reports every pulse that rises above it. The 
 PMOS source followers, one on the input and one on the tracked baseline, that carry equal currents at every trim
 code, so their gate-source voltages cancel and drift of the shaper's output level moves the baseline and the
 threshold together. A beta-multiplier bias, a power-down pin and a small sequencer give the macro a guaranteed
-wake-up time, and the whole macro draws about 6 uW at 1.8 V.
+wake-up time, and the whole macro draws about 7 uW at 1.8 V.
 
 ```
              +-- pseudo-R --+-- BASE --[MFA]-- S_THR --R_T-- T_THR --+
@@ -20,7 +20,7 @@ wake-up time, and the whole macro draws about 6 uW at 1.8 V.
 | block | file | contents |
 |---|---|---|
 | stab_bias | spice/stab_bias.spice | weak-inversion beta multiplier, capacitor-kicked start-up, power-down cut, VDDA rebuffer of PD |
-| stab_filter | spice/stab_filter.spice | anti-series PMOS pseudo-resistor with translinear gate bias, 4 pF MIM C_F, fast-settle switch |
+| stab_filter | spice/stab_filter.spice | anti-series PMOS pseudo-resistor with translinear gate bias, 5 pF MIM C_F, fast-settle switch |
 | stab_thr | spice/stab_thr.spice | IREF mirror to I_MAIN and I_BAL, seven steered trim unit pairs, static control rebuffers |
 | stab_core | spice/stab_core.spice | followers MFS and MFA, R_S and R_T, two-stage comparator with a current-steered output buffer |
 | stab_seq | rtl/stab_seq.sv | wake-up sequencer, synthesised to sky130_fd_sc_hd by syn/stab_seq.tcl |
@@ -28,7 +28,58 @@ wake-up time, and the whole macro draws about 6 uW at 1.8 V.
 
 ## Results
 
-RESULTS_TABLE
+The figures below come from one whole sign-off run, `signoff run signoff/stab.toml` on 2026-12-24, which ended
+in SIGNOFF OPEN. Every block was simulated from its SPICE netlist with estimated wire loads (the core is not drawn
+yet), and the sequencer from its synthesised sky130_fd_sc_hd netlist. The table was written by
+scripts/results_table.py from that run's spec/values.csv. Each cell is the worst value at that corner over both
+thresholds (10 and 50 mV) where the row runs at both. The last six rows are the project's own, beside the locked
+ones. Rows marked open are on signoff/pending: the model, its logic bench, the reset test and the flow are not built
+yet.
+
+| row | limit | tt | ss_cold | ff_hot | from | status |
+|---|---|---|---|---|---|---|
+| active_power | max 16 uW | 6.974 |  |  | schematic | met |
+| active_power_stretch | max 8 uW (stretch) | 6.974 |  |  | schematic | met |
+| powerdown_current | max 50 nA |  |  | 1.852 | schematic | met |
+| wakeup_time | max 20 us | 14.75 | 14.75 | 14.75 | schematic | met |
+| propagation_delay | max 500 ns | 249.5 | 281 | 218.2 | schematic | met |
+| threshold_vs_level | max 2 mV | 0.1184 | 0.1641 | 0.0762 | schematic | met |
+| threshold_offset_sigma | max 4 mV | 2.648 (sigma of 30) |  |  | schematic | met |
+| trim_step | max 1.4 | 1.024 | 0.9338 | 1.149 | schematic | met |
+| detect_typical | max 0 | 0 |  |  | schematic | met |
+| detect | max 0 | 0 | 0 | 0 | schematic | met |
+| bias_startup | max 5 us | 3.114 | 3.389 | 2.908 | schematic | met |
+| model_agreement | max 1 mV |  |  |  | not built yet | open |
+| baseline_shift_stretch_low | min 0.7 mV (stretch) |  |  |  | not built yet | open |
+| baseline_shift_stretch_high | max 1.3 mV (stretch) |  |  |  | not built yet | open |
+| logic_bench | max 0 |  |  |  | not built yet | open |
+| logic_reset | max 0 |  |  |  | not built yet | open |
+| flow_violations | max 0 |  |  |  | not built yet | open |
+| setup_slack_slow | min 0 ns |  |  |  | not built yet | open |
+| hold_slack_slow | min 0 ns |  |  |  | not built yet | open |
+| setup_slack_fast | min 0 ns |  |  |  | not built yet | open |
+| hold_slack_fast | min 0 ns |  |  |  | not built yet | open |
+| trim_range_positive | min 12 mV | 14.33 | 13.06 | 16.07 | schematic | met |
+| trim_range_negative | min 12 mV | 14.33 | 13.07 | 16.07 | schematic | met |
+| trim_monotonic | min 0 mV | 2.046 | 1.865 | 2.293 | schematic | met |
+| trim_monotonic_through_zero | min 0 mV | 2.04 |  | 2.291 | schematic | met |
+| ramp_rate_error | max 0.2 mV | 0.1235 | 0.142 | 0.105 | schematic | met |
+| hit_recovery | max 0.5 mV | 0.1954 | 0.153 | 0.4521 | schematic | met |
+
+The same run printed these figures, which are held to no limit of the specification:
+
+| figure | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| highest trip point over the four levels at thr_mv = 10 and 50 (level, mV) | 11.19, 50.71 | 10.90, 48.84 | 11.43, 51.70 |
+| awake current VDDA / VDDD at thr_mv = 50 (chain, uA) | 3.60 / 0.028 | 2.98 / 0.012 | 4.54 / 0.105 |
+| power-down current VDDA / VDDD (chain, nA) | 0.17 / 0.34 | 0.13 / 0.24 | 0.31 / 1.54 |
+| active power at thr_mv = 50 (chain, uW) | 6.97 | 5.20 | 9.76 |
+| I_MAIN within 1 % after release at IREF = 50 nA (startup, us) | 2.19 | 2.91 | 1.61 |
+| VDDA - V(T_THR) at the trip, 0.5 V level, thr_mv = 50, code +7 (level, mV) | 790 | 490 | 1112 |
+| VDDA - V(S_SIG) at IN = 0.7 V, same case (level, mV) | 656 | 353 | 984 |
+| trip span from code -7 to +7 at thr_mv = 50 (trim, mV) | 28.7 | 26.1 | 32.1 |
+| threshold offset sigma, 30 samples, thr_mv = 10 (offset, mV) | 1.99 | | |
+
 
 ## Ports
 
@@ -63,9 +114,11 @@ and the tests:
 
     make test
 
-`make sim-BENCH CORNER=ss_cold` runs one bench (chain, delay, level, offset, trim, startup) at one corner,
+`make sim-BENCH CORNER=ss_cold` runs one bench (chain, delay, level, offset, trim, startup) at one corner
+(`ARGS="--at NAME=VALUE"` sets a deck parameter, such as the review cases a_open and clk_in_pd of the chain),
 `make signoff` the whole sign-off, and `make ci` the continuous-integration script. Open items stand in
 signoff/pending; design failures and their fixes are kept in doc/failures.rst and the review of the plan in
 doc/design_review.rst.
 
-CI_COST
+The whole sign-off run takes about 12 minutes on 8 cores. The longest single simulation is the chain, about
+3.5 minutes for one corner and threshold on one thread; the trim sweep (15 ramps) takes about 2 minutes a corner.
