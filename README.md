@@ -80,7 +80,6 @@ The same run printed these figures, which are held to no limit of the specificat
 | trip span from code -7 to +7 at thr_mv = 50 (trim, mV) | 28.7 | 26.1 | 32.1 |
 | threshold offset sigma, 30 samples, thr_mv = 10 (offset, mV) | 1.99 | | |
 
-
 ## Ports
 
 | pin | direction | domain | description |
@@ -120,5 +119,6 @@ and the tests:
 signoff/pending; design failures and their fixes are kept in doc/failures.rst and the review of the plan in
 doc/design_review.rst.
 
-The whole sign-off run takes about 12 minutes on 8 cores. The longest single simulation is the chain, about
-3.5 minutes for one corner and threshold on one thread; the trim sweep (15 ramps) takes about 2 minutes a corner.
+The continuous-integration script took 381 s on 8 cores in a fresh clone, 374 s of it in the whole sign-off run.
+The longest single simulation is the chain, about 3.5 minutes for one corner and threshold on one thread; the trim
+sweep (15 ramps) takes about 2 minutes a corner.
