@@ -65,7 +65,7 @@ Xload_ready READY 0 0 VDDD VDDD READY_B sky130_fd_sc_hd__inv_1
 .meas tran iref_na param='iref_on*1e9'
 .meas tran power_uw param='(-vdda_on*vdd - vddd_on*vddd + iref_on*vdd)*1e6'
 
-* baseline rise left by the 200 mV hit, read just before the pulse 20 us after it
+* baseline move left by the 200 mV hit, read just before the pulse 20 us after it
 .meas tran base_rest find v(xdut.xana.base) at={t_far-1u}
 .meas tran base_hit find v(xdut.xana.base) at={t_after-1u}
 .meas tran base_shift_mv param='abs(base_hit-base_rest)*1e3'

@@ -2,6 +2,8 @@ Design failures
 ===============
 
 Each entry gives what failed, the cause and the fix. Entries are grouped by block, in the order they were met.
+Figures in the block sections come from each block's own hand decks at the named corner, run while the block was
+designed and not kept in the repository, unless an entry names a sign-off run or a project bench.
 
 Sequencer in the chain
 ----------------------
@@ -108,7 +110,8 @@ Large hit left BASE 0.56 mV high at ff_hot
    unit current is largest at ff_hot (tau_F 0.55 ms), so the saturated current during the hit and the charge left on
    X move more charge into C_F. Attempts: the pair cut from W = 60 to W = 8 (block deck, 0.52 mV); the loop-biased
    gate below (block deck, 0.43 mV, not kept); C_F raised from 4 to 5 pF as four 1.25 pF units, which gave 0.452 mV
-   at thr_mv = 10 and 0.446 mV at thr_mv = 50 in the chain at ff_hot, with wake-up and detection unchanged.
+   at thr_mv = 10 and 0.446 mV at thr_mv = 50 in the chain at ff_hot (``make sim-chain CORNER=ff_hot``, and again in
+   the last sign-off run), with wake-up and detection unchanged.
 
 The entries from here to the end of this section belong to a second version of the gate bias, in which a small
 amplifier holds an lvt replica of the pair's source at X + n U_T ln 10. It brought tau_F within 0.72 to 2.24 ms at
@@ -153,6 +156,29 @@ Loop-biased filter left BASE below IN after fast-settle
    0.4 and 0.5 V levels with this version, when IN stepped to the start of the ramp. Fix: the first version of the
    filter was put back; the chain then wakes in
    14.75 us at every corner. The time constant at ss_cold stays open.
+
+Benches
+-------
+
+Chain figures computed by .meas param failed
+   The chain's power, power-down and hit-recovery figures printed once and then as failed. Cause: ngspice runs the
+   deck's .meas lines again after a .control section ends, when the param measures no longer find their inputs.
+   Fix: the control sections of the chain, level, trim and delay decks end in quit.
+
+Delay bench could not pass the trip point on
+   The delay deck stopped with an error at its second run. Cause: the results of the deck's .meas lines are not
+   vectors that the control section can read, so the step height came out empty. Fix: the control section measures
+   the trip point itself.
+
+Half-rate ramp too slow for the baseline filter at ff_hot
+   ramp_rate_error read 53 mV at ff_hot in the sign-off run with ramps of 0.5 and 0.25 mV/us. Cause: at the half
+   rate the pseudo-resistor moved BASE almost as fast as IN climbed, so IN - BASE never reached the threshold on the
+   ramp and the trip came at the final step to 0.7 V. Fix: ramps of 1.0 and 0.5 mV/us.
+
+Comparator delay moved the trip point by more than 0.2 mV at ss_cold
+   With ramps of 1.0 and 0.5 mV/us, ramp_rate_error read 0.235 mV at ss_cold (sign-off run). Cause: the comparator's
+   delay at the small overdrive of a ramp times the rate. Fix: ramps of 0.6 and 0.3 mV/us, the slower one over 40 mV
+   so that it still outruns the filter; 0.142 mV at ss_cold in the last sign-off run.
 
 Start-up bench
 --------------

@@ -32,12 +32,13 @@ def within(row, value):
 
 
 def table(rows, records):
-    by_row = {}
+    by_row, netlists = {}, {}
     for record in records:
         corner = record["where"].split()[0]
         if corner not in CORNERS:
             raise ValueError(f"unknown corner in {record['where']!r}")
         by_row.setdefault(record["row"], {}).setdefault(corner, []).append(float(record["value"]))
+        netlists.setdefault(record["row"], set()).add(record.get("netlist") or "unknown netlist")
     lines = ["| row | limit | tt | ss_cold | ff_hot | from | status |", "|---|---|---|---|---|---|---|"]
     for row in rows:
         limit = " and ".join(word for word in (f"min {row['min']:g}" if row.get("min") is not None else "",
@@ -54,10 +55,17 @@ def table(rows, records):
                     cells.append(f"{value:.4g}")
             else:
                 cells.append("")
-        source = "schematic" if found else "not built yet"
+        source = ", ".join(sorted(netlists.get(row["name"], []))) or "not built yet"
         every = [worst(row, values) for values in found.values()]
-        met = all(within(row, value) for value in every)
-        status = ("met" if met else "missed") if every else "open"
+        # mismatch samples are drawn at the typical corner only
+        expected = row.get("corners", ["tt"] if row.get("samples") else CORNERS)
+        absent = [corner for corner in expected if corner not in found]
+        if not every:
+            status = "open"
+        elif absent:
+            status = "not measured at " + ", ".join(absent)
+        else:
+            status = "met" if all(within(row, value) for value in every) else "missed"
         lines.append(f"| {row['name']} | {limit} | " + " | ".join(cells) + f" | {source} | {status} |")
     return "\n".join(lines)
 

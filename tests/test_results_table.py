@@ -28,13 +28,20 @@ def test_two_sided_row_takes_the_least_margin():
 
 
 def test_table_places_values_by_corner_and_judges_them():
-    records = [{"row": "delay", "where": "tt", "value": "250"},
-               {"row": "delay", "where": "ff_hot", "value": "510"},
-               {"row": "range", "where": "ss_cold thr_mv=50", "value": "13.1"}]
-    text = table([MAX_ROW, MIN_ROW, {"name": "model", "max": 1}], records).splitlines()
-    assert text[2] == "| delay | max 500 ns | 250 |  | 510 | schematic | missed |"
+    records = [{"row": "delay", "where": "tt", "value": "250", "netlist": "schematic"},
+               {"row": "delay", "where": "ss_cold", "value": "300", "netlist": "schematic"},
+               {"row": "delay", "where": "ff_hot", "value": "510", "netlist": "schematic"},
+               {"row": "range", "where": "ss_cold thr_mv=50", "value": "13.1", "netlist": "schematic"}]
+    one_corner = dict(MIN_ROW, corners=["ss_cold"])
+    text = table([MAX_ROW, one_corner, {"name": "model", "max": 1}], records).splitlines()
+    assert text[2] == "| delay | max 500 ns | 250 | 300 | 510 | schematic | missed |"
     assert text[3] == "| range | min 12 mV |  | 13.1 |  | schematic | met |"
     assert text[4] == "| model | max 1 |  |  |  | not built yet | open |"
+
+
+def test_a_corner_without_a_value_is_not_met():
+    records = [{"row": "range", "where": "tt", "value": "13.1", "netlist": "schematic"}]
+    assert table([MIN_ROW], records).splitlines()[2].endswith("| not measured at ss_cold, ff_hot |")
 
 
 def test_unknown_corner_fails():

@@ -6,7 +6,7 @@ level, and a continuous comparator reports every pulse that rises above it. The 
 PMOS source followers, one on the input and one on the tracked baseline, that carry equal currents at every trim
 code, so their gate-source voltages cancel and drift of the shaper's output level moves the baseline and the
 threshold together. A beta-multiplier bias, a power-down pin and a small sequencer give the macro a guaranteed
-wake-up time, and the whole macro draws about 7 uW at 1.8 V.
+wake-up time, and the whole macro draws 6.97 uW at the typical corner with a 50 mV threshold (sign-off run below).
 
 ```
              +-- pseudo-R --+-- BASE --[MFA]-- S_THR --R_T-- T_THR --+
@@ -94,7 +94,7 @@ The same run printed these figures, which are held to no limit of the specificat
 | PD | input | VDDD | power-down, asynchronous, high powers down; must be high while the supplies rise and until both are in range |
 | CLK | input | VDDD | 2 MHz sequencer clock; must be held low while PD is high and must run from the release of PD until READY |
 | HIT | output | VDDD | high while the input is above threshold, low until READY |
-| READY | output | VDDD | high once the wake-up sequence has ended, about 15 us after the release of PD |
+| READY | output | VDDD | high once the wake-up sequence has ended, 14.75 us after the release of PD at every corner in the sign-off run below |
 
 IREF is best made as a voltage across a res_high_po laid like R_T (w = 0.69 um, four segments of 105 um), so the
 threshold equals that voltage at every process and resistor corner. At a 10 mV threshold the trim codes below -5
@@ -119,6 +119,7 @@ and the tests:
 signoff/pending; design failures and their fixes are kept in doc/failures.rst and the review of the plan in
 doc/design_review.rst.
 
-The continuous-integration script took 381 s on 8 cores in a fresh clone, 374 s of it in the whole sign-off run.
+The continuous-integration script took 341 s on 8 cores in a fresh clone of the last commit, 328 s of it in the
+sign-off's spec check.
 The longest single simulation is the chain, about 3.5 minutes for one corner and threshold on one thread; the trim
 sweep (15 ramps) takes about 2 minutes a corner.
