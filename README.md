@@ -119,7 +119,7 @@ and the tests:
 signoff/pending; design failures and their fixes are kept in doc/failures.rst and the review of the plan in
 doc/design_review.rst.
 
-The continuous-integration script took 341 s on 8 cores in a fresh clone on 2026-12-24, 328 s of it in the
+The continuous-integration script took 390 s on 8 cores in a fresh clone on 2026-12-24, 374 s of it in the
 sign-off's spec check.
 The longest single simulation is the chain, about 3.5 minutes for one corner and threshold on one thread; the trim
 sweep (15 ramps) takes about 2 minutes a corner.
