@@ -4,11 +4,13 @@ LIBERTY := $(HD)/lib/sky130_fd_sc_hd__tt_025C_1v80.lib
 PYTHON ?= python3
 CORNER ?= tt
 ARGS ?=
-BENCHES := chain delay level offset trim startup
+BENCHES := chain delay level offset trim startup filter shift
+CROSSING_BENCHES := startup filter delay trim
+CROSSINGS := ss_hot_low,ff_cold_high,ff_hot_low,sf_cold,sf_hot,fs_cold,fs_hot,ff_hot_rchigh_low,ff_hot_rchigh_high,ss_cold_rclow_low,ss_cold_rclow_high,ss_cold_rchigh_high
 
-.PHONY: all seq test signoff ci clean $(addprefix sim-,$(BENCHES))
+.PHONY: all seq layout test signoff crossings mismatch ci clean $(addprefix sim-,$(BENCHES))
 
-all: seq
+all: seq layout
 
 seq: build/seq/stab_seq.spice
 
@@ -19,14 +21,30 @@ build/seq/stab_seq.v: rtl/stab_seq.sv syn/stab_seq.tcl
 build/seq/stab_seq.spice: build/seq/stab_seq.v scripts/verilog_to_spice.py
 	$(PYTHON) scripts/verilog_to_spice.py $< $(HD)/spice/sky130_fd_sc_hd.spice $@
 
+layout: build/gds/stab_core.gds
+
+build/gds/stab_core.gds: layout/stab_core.py
+	$(PYTHON) layout/stab_core.py
+
 test: seq
 	$(PYTHON) -m pytest -q tests
 
-$(addprefix sim-,$(BENCHES)): sim-%: seq
+$(addprefix sim-,$(BENCHES)): sim-%: seq layout
 	signoff sim signoff/stab.toml $* --corner $(CORNER) $(ARGS)
 
-signoff: seq
+signoff: seq layout
 	signoff run signoff/stab.toml
+	signoff run signoff/stab_core.toml
+
+# each block's shortest bench at the crossings of the ranges, outside CI
+crossings: seq layout
+	signoff sim signoff/crossings.toml $(CROSSING_BENCHES) --corner $(CROSSINGS) --out build/crossings
+
+# fixed-seed mismatch of the start-up and the chain, outside CI
+mismatch: seq layout
+	signoff sim signoff/stab.toml startup --corner ss_cold,ff_hot --samples 10 --out build/mismatch/startup
+	signoff sim signoff/stab.toml chain --corner ff_hot --samples 5 --out build/mismatch/chain_ff_hot
+	signoff sim signoff/stab.toml chain --corner ss_cold --samples 3 --out build/mismatch/chain_ss_cold
 
 ci:
 	bash .ci/run

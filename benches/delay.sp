@@ -27,6 +27,12 @@ tran 10n 23u
 meas tran t_cmp when v(cmp)=v(half) rise=1 td=20u
 let tpd_ns = (t_cmp - 20.01u)*1e9
 print tpd_ns
+
+* vdda current with cmp low before the step and high after it
+meas tran vdda_low avg i(vdda) from=18u to=19.9u
+meas tran vdda_high avg i(vdda) from=21.5u to=23u
+let idd_step_na = (vdda_low - vdda_high)*1e9
+print idd_step_na
 quit
 .endc
 .end

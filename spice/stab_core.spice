@@ -33,32 +33,17 @@ XP2M stage2_mirror stage2_mirror VDDA VDDA sky130_fd_pr__pfet_01v8_lvt w=2 l=2 n
 XP2O stage2_out stage2_mirror VDDA VDDA sky130_fd_pr__pfet_01v8_lvt w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ mirror, low headroom
 
 * output buffer
-* The tail is steered between CMP and a dump branch with equal sinks, so the VDDA current is the same with CMP high or low.
+* The tail is steered between CMP and a dump diode. The dump switch is 16 times wider than the output switch,
+* so it takes the tail while stage 2 rests high, and it sets the tail's source about 0.2 V below VDDA in both
+* states, which keeps XMBT saturated and the VDDA current the same with CMP high or low.
 XMBT buffer_tail VBP VDDA VDDA sky130_fd_pr__pfet_01v8 w=6 l=4 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ 1.5 I_B limit
 XMBO CMP stage2_out buffer_tail VDDA sky130_fd_pr__pfet_01v8_lvt w=1 l=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ small switch
-XMBD buffer_dump stage2_mirror buffer_tail VDDA sky130_fd_pr__pfet_01v8_lvt w=1 l=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ small switch
+XMBD buffer_dump stage2_mirror buffer_tail VDDA sky130_fd_pr__pfet_01v8_lvt w=8 l=0.5 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ wide, low source-gate drop
 XMNO CMP VBN VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 0.5 I_B pull-down
-XMND buffer_dump VBN VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ matches CMP sink
+XMND buffer_dump buffer_dump VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ dump diode, takes any share
 
 * power-down clamps
 XMPD CMP PDA VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ holds CMP low
 XMPU stage2_out PDAB VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=1 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ buffer input to rail
 
-* wire loads
-* estimated as routed length times 0.1 fF/um of met1-met2 in a 150 x 120 um core
-Cw_S_SIG S_SIG VSS 6f
-Cw_S_THR S_THR VSS 6f
-Cw_T_SIG T_SIG VSS 4f
-Cw_T_THR T_THR VSS 4f
-Cw_stage1_sig stage1_sig VSS 3f
-Cw_stage1_thr stage1_thr VSS 3f
-Cw_stage1_tail stage1_tail VSS 2f
-Cw_stage2_out stage2_out VSS 3f
-Cw_stage2_mirror stage2_mirror VSS 3f
-Cw_stage2_tail stage2_tail VSS 2f
-Cw_buffer_tail buffer_tail VSS 1f
-Cw_buffer_dump buffer_dump VSS 1f
-Cw_CMP CMP VSS 5f
-Cw_IN IN VSS 8f
-Cw_BASE BASE VSS 8f
 .ends stab_core
