@@ -1,52 +1,78 @@
 .subckt stab_filter VDDA VSS IN BASE FS PDA PDAB VBP VBN
 
-* pseudo-resistor pair, well at X
-XMRA IN GATE X X sky130_fd_pr__pfet_01v8_lvt w=8 l=1 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ lvt, small x-node charge
-XMRB BASE GATE X X sky130_fd_pr__pfet_01v8_lvt w=8 l=1 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ matches XMRA
+* pseudo-resistor pair
+* The bodies stay on VSS, so no deep n-well junction hangs on X. The replica XMR sees the same body bias
+* because its source H is held at V(X).
+XMA IN GATE X VSS sky130_fd_pr__nfet_01v8 w=0.42 l=16.8 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ small gate on x
+XMB BASE GATE X VSS sky130_fd_pr__nfet_01v8 w=0.42 l=16.8 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ matches xma
 
-* translinear gate bias
-* The loop X -> F -> H -> GATE crosses one follower up and two diodes down. XMFA and XMDC are
-* regular pfets so their thresholds cancel, and the lvt diode XMDB stands in for the pair.
-* XMDC sets the unit current. Only the gate of XMFA touches X.
-XMFA VSS X F F sky130_fd_pr__pfet_01v8 w=8 l=1 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ follower, regular vt
-XMDB H H F F sky130_fd_pr__pfet_01v8_lvt w=60 l=1 nf=1 ad=17.4 as=17.4 pd=120.6 ps=120.6 $ lvt replica of the pair, weak inversion
-XMDC GATE GATE H H sky130_fd_pr__pfet_01v8 w=10 l=1 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ width sets the unit current
-XMSF F VBP VDDA VDDA sky130_fd_pr__pfet_01v8 w=1 l=10 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ about 40 nA from VBP
-XMSH H VBN VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=18 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ about 5 nA from VBN
-XMSG GATE VBN VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=18 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ about 5 nA from VBN
+* gate loop
+* XMF lifts X to F and XMD brings F back down to H at the same current, so H copies X without loading it.
+* XMR then carries one unit from GATE to H, which puts GATE one replica gate-source voltage above X.
+XMF VSS X F F sky130_fd_pr__pfet_01v8_lvt w=5.6 l=4.2 nf=1 ad=1.62 as=1.62 pd=11.8 ps=11.8 $ weak inversion
+XMD H H F F sky130_fd_pr__pfet_01v8_lvt w=5.6 l=4.2 nf=1 ad=1.62 as=1.62 pd=11.8 ps=11.8 $ matches xmf, shares its well
+XMR GATE GATE H VSS sky130_fd_pr__nfet_01v8 w=7 l=2 nf=1 ad=2.03 as=2.03 pd=14.58 ps=14.58 $ 140 times the pair's w/l
 
-* power-down clamps
-XMPH H PDA VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ clamp only, low leakage
-XMPG GATE PDA VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ clamp only, low leakage
+* loop units, about 21 nA each
+XSF1 F VBP VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.5 l=20 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XSF2 F VBP VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.5 l=20 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XSG GATE VBP VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.5 l=20 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XSN NREF VBP VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.5 l=20 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+
+* sink mirror
+* Both H sinks copy a VBP unit, so the split of F's current between XMF and XMD does not depend on how
+* the NMOS and PMOS lines track over the corners.
+XNR NREF NREF NB VSS sky130_fd_pr__nfet_01v8 w=2 l=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XNRB NB NREF VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XSH1 H NREF HB1 VSS sky130_fd_pr__nfet_01v8 w=2 l=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ for xmd
+XSH1B HB1 NREF VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XSH2 H NREF HB2 VSS sky130_fd_pr__nfet_01v8 w=2 l=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ for xmr
+XSH2B HB2 NREF VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* power-down state
+* F and GATE rest at IN, not at VSS, so after release each has only one gate-source voltage to climb.
+* The rising PDAB kicks NREF close to its level, so the H sinks come up with the bias and F never runs
+* to VDDA even when FS stays open.
+XPF F PDA IN VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XPG GATE PDA IN VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XPN NREF PDA VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XCKN NREF PDAB sky130_fd_pr__cap_mim_m3_1 w=5 l=5 $ about 50 ff
 
 * filter capacitor
-* C_F is 5 pF rather than 4, so one 200 mV hit moves BASE by under 0.5 mV at ff_hot as well
 XCF1 BASE VSS sky130_fd_pr__cap_mim_m3_1 w=25 l=25 $ one of four 1.25 pf units
-XCF2 BASE VSS sky130_fd_pr__cap_mim_m3_1 w=25 l=25 $ one of four 1.25 pf units
-XCF3 BASE VSS sky130_fd_pr__cap_mim_m3_1 w=25 l=25 $ one of four 1.25 pf units
-XCF4 BASE VSS sky130_fd_pr__cap_mim_m3_1 w=25 l=25 $ one of four 1.25 pf units
+XCF2 BASE VSS sky130_fd_pr__cap_mim_m3_1 w=25 l=25
+XCF3 BASE VSS sky130_fd_pr__cap_mim_m3_1 w=25 l=25
+XCF4 BASE VSS sky130_fd_pr__cap_mim_m3_1 w=25 l=25
 
-* fast-settle control rebuffer
+* fast-settle control
+* The switches are closed in power-down as well, so BASE, X and H rest at IN while the pair is off.
 XIFN FS_B FS VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ long channel, leakage
-XIFP FS_B FS VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=1 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ long channel, leakage
-XIBN FS_ON FS_B VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ long channel, leakage
-XIBP FS_ON FS_B VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=1 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ long channel, leakage
+XIGN FS_B PDA VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XIFP FS_M FS VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=1 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XIGP FS_B PDA FS_M VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=1 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XIBN FS_ON FS_B VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XIBP FS_ON FS_B VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=1 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
 
-* fast-settle switch and base-side dummies
+* fast-settle switches and base-side dummies
+* X and H are tied to IN while FS is closed, so the loop settles around the input's level and nothing
+* but the switches' own charge moves when FS opens.
 XMTN IN FS_ON BASE VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.5 nf=1 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ settles c_f in us, low leakage
 XMTP IN FS_B BASE VDDA sky130_fd_pr__pfet_01v8_lvt w=0.84 l=0.5 nf=1 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ lvt, far lower off leakage
 XMDN BASE FS_B BASE VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ half-size dummy
 XMDP BASE FS_ON BASE VDDA sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.5 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ half-size dummy
+XMTX IN FS_ON X VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ least charge onto x at opening
+XMTH IN FS_ON H VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
 
 * wire loads
 * input and base, about 100 um of met1-met2 at 0.1 fF/um
 Cw_IN IN VSS 10f
 Cw_BASE BASE VSS 10f
-* bias loop nodes, about 30 um of met1 each at 0.1 fF/um
+* gate loop nodes, about 30 um of met1 each at 0.1 fF/um
 Cw_X X VSS 3f
 Cw_F F VSS 3f
 Cw_H H VSS 3f
 Cw_GATE GATE VSS 3f
+Cw_NREF NREF VSS 3f
 * switch controls, about 40 um of met1 each at 0.1 fF/um
 Cw_FS_ON FS_ON VSS 4f
 Cw_FS_B FS_B VSS 4f

@@ -88,7 +88,7 @@ The same run printed these figures, which are held to no limit of the specificat
 | VDDD | supply | | sequencer and output supply, 1.62 to 1.98 V |
 | VSS | ground | | common ground |
 | IN | input | VDDA | shaper output, resting at 0.2 to 0.5 V, positive pulses up to 200 mV, from 10 kOhm |
-| IREF | input | VDDA | threshold reference current sunk by the macro, 50 to 250 nA; the threshold is IREF times R_T (200 kOhm) |
+| IREF | input | VDDA | threshold reference current sunk by the macro, about 40 to 300 nA over the resistor corners (10 to 50 mV over R_T, 200 kOhm at typical); cut by the macro in power-down |
 | TRIM[2:0] | input | VDDD | local trim magnitude, about 2.0 mV a step, static |
 | TRIM_NEG | input | VDDD | trim polarity, high lowers the threshold, static |
 | PD | input | VDDD | power-down, asynchronous, high powers down; must be high while the supplies rise and until both are in range |
@@ -97,8 +97,18 @@ The same run printed these figures, which are held to no limit of the specificat
 | READY | output | VDDD | high once the wake-up sequence has ended, 14.75 us after the release of PD at every corner in the sign-off run below |
 
 IREF is best made as a voltage across a res_high_po laid like R_T (w = 0.69 um, four segments of 105 um), so the
-threshold equals that voltage at every process and resistor corner. At a 10 mV threshold the trim codes below -5
-with TRIM_NEG give a negative threshold, and HIT then rests high.
+threshold equals that voltage at every process and resistor corner. A 50 mV threshold then needs about 295 nA at the
+low-resistor corners. The IREF source must meet these rules:
+
+| rule | value |
+|---|---|
+| level in power-down | the macro opens its IREF input, so the source's output rests at its own rail |
+| step at PD release | the source sees its output pulled from that rail to the macro's mirror level |
+| settling after PD release | within 0.5 % of its final value before fast-settle ends, about 13 us after release at 2 MHz |
+| output resistance | IREF within 0.3 % over the pin's voltage range |
+| changes of IREF | only while PD is high |
+
+At a 10 mV threshold the trim codes below -5 with TRIM_NEG give a negative threshold, and HIT then rests high.
 
 ## Use
 
