@@ -23,7 +23,7 @@ build/seq/stab_seq.spice: build/seq/stab_seq.v scripts/verilog_to_spice.py
 
 layout: build/gds/stab_core.gds
 
-build/gds/stab_core.gds: layout/stab_core.py
+build/gds/stab_core.gds: layout/stab_core.py spice/stab_core.spice
 	$(PYTHON) layout/stab_core.py
 
 test: seq

@@ -116,3 +116,48 @@ Second review
        trim_range_negative need 12 mV from code 0 to each end.
      - ``stab.trips`` with tests in ``tests/test_trips.py`` (steps of 4 mV read 2.0, steps of 1.2 mV give an
        8.4 mV range); trim bench at every corner: largest step ratio 1.149 (ff_hot), each side at least 13.06 mV (sign-off run of 2026-12-24).
+
+Reading of the baseline filter
+------------------------------
+
+The replacement filter (long-channel NMOS pair with a replica gate loop) was read as a drafted netlist before it
+went into any bench, by a reader who had only the specification, the plan and the filter's netlist. The reader ran
+small decks of the filter alone with a stand-in bias. Results are from the filter, startup, shift and chain
+benches on the schematic, run one bench and corner at a time with ``signoff sim`` on 2026-12-24.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 28
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run, and result
+   * - F1
+     - The gate loop had not settled when FS opened. GATE started from its VSS clamp and was charged by one 12 nA
+       unit, so BASE - IN 28 us after release was -3.0 mV (ff_hot, 0.2 V) to +1.6 mV (ss_cold, 0.5 V).
+     - serious
+     - H is tied to IN while FS is closed, as X is. F and GATE rest at IN in power-down, a small capacitor from PDAB
+       starts the sink mirror, and each loop unit carries about 21 nA.
+     - Chain at thr_mv = 10 and 50 at tt, ss_cold and ff_hot: wake_us 14.75 us in every case, set by READY. A
+       wake-up deck of the filter with its loads gave BASE - IN within -0.05 to -0.26 mV from 2 us after the opening.
+   * - F2
+     - 50 mV, 2 us hits at 10 kHz shifted BASE by 0.46 to 0.57 mV against the 0.7 to 1.3 mV of the stretch row.
+     - minor
+     - None found. The ideal anti-series pair gives about 0.77 mV, and the charge of X takes the rest. Smaller loop
+       devices on X made it worse (see the failure log).
+     - Shift bench: 0.521 mV (tt), 0.485 mV (ss_cold), 0.572 mV (ff_hot). The stretch row is judged on the model,
+       which is not built yet.
+   * - F3
+     - A -200 mV hit moved BASE by -1.4 to -2.4 mV, because X follows IN down.
+     - minor
+     - None needed for the specified positive pulses. The figure goes into the datasheet.
+     - Hand deck of the mended filter, 19 us after a 2 us hit: -0.61 to -1.12 mV; +200 mV gives +0.05 to +0.08 mV.
+   * - F4
+     - Under mismatch tau_F reached 3.04 ms at ss_cold, IN = 0.7 V (20 samples).
+     - minor
+     - Replica W/L raised to 140 times the pair's, which centres tau_F near 1 ms.
+     - Filter bench: 0.78 / 0.98 ms (tt), 0.82 / 1.08 ms (ss_cold), 0.69 / 0.83 ms (ff_hot) at 0.2 / 0.5 V, and
+       0.50 to 1.71 ms at the twelve crossings. With 20 mismatch samples, 0.43 to 1.85 ms (ss_cold) and 0.40 to
+       1.30 ms (ff_hot). A hand deck at 0.7 V over 20 samples at ss, 1.62 V, 70 C gave 0.86 to 2.46 ms.

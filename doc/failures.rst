@@ -157,6 +157,56 @@ Loop-biased filter left BASE below IN after fast-settle
    filter was put back; the chain then wakes in
    14.75 us at every corner. The time constant at ss_cold stays open.
 
+Second filter: NMOS pair with a replica gate loop
+-------------------------------------------------
+
+The first filter's time constant reached 36 ms at ss_cold with IN = 0.2 V, its gate sink ran in triode, and hits
+pumped its common node X. It was replaced by an anti-series nfet_01v8 pair whose gate sits one replica gate-source
+voltage above X. Figures below come from the filter's own hand decks (not kept) unless an entry names a bench.
+
+Loop currents split across both bias lines
+   In the first draft the sink at H came from VBN and the sources from VBP. The difference left XMD with negative
+   current, H floated to 1.06 V and tau_F at tt was 1.07 us. Cause: a current formed as the difference of two
+   lines. Fix: every loop unit comes from VBP, with an NMOS mirror inside the filter for the sink.
+
+Fatal model error at ss
+   pfet_01v8 W = 0.42, L = 20 stops ngspice at ss (negative Pclm) unless ngbehavior=hsa is set. Fix: W = 0.5.
+
+Time constant drifted with the input level
+   With L = 2 loop followers and single sinks, H - X moved from +3 to -10 mV between IN = 0.2 and 0.7 V and tau_F
+   rose from 1.03 to 1.61 ms at tt. Cause: output conductance of the sink and DIBL in the followers. Fix: longer
+   followers and stacked sinks. The last version keeps a smaller tilt (0.77 to 1.12 ms at tt over that range).
+
+Gate loop not settled when FS opened
+   GATE started from its VSS clamp and was charged by one 12 nA unit, so BASE - IN 28 us after release ranged from
+   -3.0 mV (ff_hot, 0.2 V) to +1.6 mV (ss_cold, 0.5 V). Fix: H tied to IN while FS is closed, F and GATE resting at
+   IN in power-down, a kick capacitor from PDAB on the sink mirror, and 21 nA units.
+
+Bias start-up 19 us with the drafted filter
+   The startup bench read settle_us of 19.0 us at tt and 24.2 us at ss_cold against 5 us, and 3.3 us with the first
+   filter swapped in by hand. Cause: with FS held open in that bench, F ran to VDDA and X to 2.1 V, and the slow
+   loop nodes pulled on VBP through eight W = 1, L = 20 gates. Fix: the settling fixes above and one W = 0.5,
+   L = 20 device a unit. The startup bench then gives 3.41 us (tt), 4.42 us (ss_cold) and 2.95 us (ff_hot).
+
+Boost current at the opening
+   Extra units into GATE, switched off by FS, made GATE fall 91 mV at the opening, which coupled X to -25 mV and
+   left BASE 0.68 mV low for 8 us. Fix: no boost.
+
+Baseline shift at 10 kHz below the stretch window
+   50 mV, 2 us hits at 10 kHz shift BASE by about 0.5 mV, while the stretch row asks for 0.7 to 1.3 mV on the model.
+   An ideal anti-series pair in weak inversion gives 2 U_T tanh(Vp / 2 U_T) t / T, about 0.77 mV, and the charge of
+   X (about 32 fF) takes the rest, because GATE follows X only up to about 100 kHz. Attempts:
+
+   1. The drafted pair (W = 1, L = 20) with 8 x 6 um loop followers: 0.46 to 0.57 mV over tt, ss_cold and ff_hot
+      (reader's decks).
+   2. Loop followers at a quarter and a sixteenth of their area: 0.48 and 0.455 mV at tt (per-period estimate on
+      the transistors), and 0.51 mV with the 8 x 6 um followers.
+   3. A shorter replica (XMR): 0.57 to 0.64 mV, only because tau_F fell to 0.35 to 0.88 ms and moved between
+      corners, so it was not kept.
+
+   The shift bench gives 0.521 mV (tt), 0.485 mV (ss_cold) and 0.572 mV (ff_hot) with the filter as built. Reaching
+   0.7 mV would need X near 10 fF with a gate loop several times faster, or a larger C_F with a larger pair current.
+
 Benches
 -------
 
@@ -211,3 +261,11 @@ Offset above its share of the budget
    The block's offset in mismatch samples at tt was 2.6 mV sigma against its 2.2 mV share (limit 4 mV for the whole
    chain). Cause: the lvt pair of the entry above. Fix so far: follower current sources enlarged from 6/4 to 12/8.
    Open: pair area against the delay budget.
+
+Output buffer tail in triode
+   XMBT, the buffer's tail, had 20 mV across it with CMP low and 52 mV with CMP high, and carried 98 nA or 195 nA
+   instead of 1.5 I_B, so the VDDA current stepped by 92 nA (tt) and 125 nA (ff_hot) with the output (hand deck of
+   the analog chain, IREF = 250 nA). Cause: the output and dump sinks of 0.5 I_B each summed to less than the
+   tail, so the tail was current-limited by them. Fix: the dump branch ends in a diode, and the dump switch is 16
+   times wider than the output switch, so it takes the tail while stage 2 rests high. The tail then keeps 0.17 to
+   0.26 V against a saturation voltage of 0.07 to 0.10 V, and the delay bench prints a VDDA step of 0.13 nA at tt.

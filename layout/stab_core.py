@@ -1,0 +1,445 @@
+import os
+import re
+import sys
+
+import klayout.db as db
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+SCHEMATIC = os.path.join(ROOT, "spice", "stab_core.spice")
+OUTPUT = os.path.join(ROOT, "build", "gds", "stab_core.gds")
+
+NWELL, DIFF, TAP, POLY, LICON, LI, MCON = (64, 20), (65, 20), (65, 44), (66, 20), (66, 44), (67, 20), (67, 44)
+MET1, VIA1, MET2, VIA2, MET3 = (68, 20), (68, 44), (69, 20), (69, 44), (70, 20)
+PSDM, NSDM, LVTN, NPC, RPM, POLYRES = (94, 20), (93, 44), (125, 44), (95, 20), (86, 20), (66, 13)
+MET3_LABEL = (70, 5)
+
+PORTS = ["VDDA", "VSS", "IN", "BASE", "T_THR", "S_THR", "T_SIG", "S_SIG", "VBP", "VBN", "PDA", "PDAB", "CMP"]
+
+# devices, um
+CONTACT = 0.17
+CONTACT_PITCH = 0.34
+MCON_PITCH = 0.36
+STRIP = 0.26
+TAP_WIDTH = 0.41
+TAP_GAP = 0.6
+DEVICE_GAP = 0.8
+GROUP_GAP = 1.2
+WELL_GAP = 1.27
+GATE_CONTACT = 0.25
+PAD = 0.50
+
+# routing, um
+TRACK = 0.28
+TRACK_PITCH = 0.56
+SPINE = 0.4
+SPINE_PITCH = 0.8
+MARGIN = 0.6
+
+# poly resistor segments
+RES_WIDTH = 0.69
+RES_LENGTH = 105.0
+RES_HEAD = 2.16
+RES_PITCH = 1.29
+
+
+def grid(value):
+    return int(round(value * 200)) * 5
+
+
+def devices():
+    """{name: (w, l, (drain, gate, source), bulk, model)} of the schematic"""
+    found = {}
+    with open(SCHEMATIC) as netlist:
+        for line in netlist:
+            text = line.split("$")[0]
+            words = text.split()
+            if words and words[0].upper().startswith("X") and len(words) > 5:
+                values = dict(re.findall(r"(\w+)=([\d.]+)", text))
+                found[words[0].upper()] = (float(values.get("w", 0)), float(values.get("l", 0)),
+                                           tuple(words[1:4]), words[4], words[5])
+    return found
+
+
+class Drawing:
+    def __init__(self, dry=False):
+        self.layout = db.Layout()
+        self.layout.dbu = 0.001
+        self.cell = self.layout.create_cell("stab_core")
+        self.dry = dry
+        self.terminals = []
+        self.rails = []
+
+    def box(self, layer, x0, y0, x1, y1):
+        if not self.dry:
+            shape = db.Box(grid(min(x0, x1)), grid(min(y0, y1)), grid(max(x0, x1)), grid(max(y0, y1)))
+            self.cell.shapes(self.layout.layer(*layer)).insert(shape)
+
+    def label(self, layer, text, x, y):
+        self.cell.shapes(self.layout.layer(*layer)).insert(db.Text(text, grid(x), grid(y)))
+
+    def terminal(self, net, x, attach, channel):
+        self.terminals.append((net, x, attach, channel))
+
+    def mcon_column(self, x, y0, y1):
+        count = max(1, int((y1 - y0 - CONTACT) / MCON_PITCH + 1e-9) + 1)
+        start = (y0 + y1 - (count - 1) * MCON_PITCH - CONTACT) / 2
+        for n in range(count):
+            self.box(MCON, x - CONTACT / 2, start + n * MCON_PITCH, x + CONTACT / 2, start + n * MCON_PITCH + CONTACT)
+        return start - 0.06, start + (count - 1) * MCON_PITCH + CONTACT + 0.06
+
+    def contact_column(self, x, y0, y1):
+        """licons, li and mcons centred on x over y0..y1; returns the span that met1 must cover"""
+        count = max(1, int((y1 - y0 - 0.24 - CONTACT) / CONTACT_PITCH + 1e-9) + 1)
+        start = (y0 + y1 - (count - 1) * CONTACT_PITCH - CONTACT) / 2
+        for n in range(count):
+            self.box(LICON, x - CONTACT / 2, start + n * CONTACT_PITCH, x + CONTACT / 2, start + n * CONTACT_PITCH + CONTACT)
+        low, high = start - 0.08, start + (count - 1) * CONTACT_PITCH + CONTACT + 0.08
+        if high - low < 0.4:
+            low, high = (low + high) / 2 - 0.2, (low + high) / 2 + 0.2
+        self.box(LI, x - CONTACT / 2, low, x + CONTACT / 2, high)
+        return self.mcon_column(x, low, high)
+
+    def mos(self, x, y, w, l, nets, channel, down):
+        """one finger, its gate contact on the side of its channel; returns its diffusion's right edge"""
+        drain, gate, source = nets
+        # short gates push the contact columns out, so that the gate's met1 clears theirs
+        offset = max(0.08, 0.32 - l / 2)
+        sd = offset + CONTACT + 0.11
+        right = x + 2 * sd + l
+        middle = x + sd + l / 2
+        self.box(DIFF, x, y, right, y + w)
+        if down:
+            self.box(POLY, x + sd, y - PAD, x + sd + l, y + w + 0.13)
+            contact = y - GATE_CONTACT - CONTACT
+        else:
+            self.box(POLY, x + sd, y - 0.13, x + sd + l, y + w + PAD)
+            contact = y + w + GATE_CONTACT
+        if l < 0.33:
+            self.box(POLY, middle - 0.165, contact - 0.05, middle + 0.165, contact + CONTACT + 0.08)
+        for column, net in ((x + 0.11 + CONTACT / 2, source), (right - 0.11 - CONTACT / 2, drain)):
+            span = self.contact_column(column, y, y + w)
+            self.terminal(net, column, span[down], channel)
+        self.box(LICON, middle - CONTACT / 2, contact, middle + CONTACT / 2, contact + CONTACT)
+        self.box(NPC, middle - CONTACT / 2 - 0.1, contact - 0.1, middle + CONTACT / 2 + 0.1, contact + CONTACT + 0.1)
+        self.box(LI, middle - 0.165, contact - 0.08, middle + 0.165, contact + CONTACT + 0.08)
+        self.box(MCON, middle - CONTACT / 2, contact, middle + CONTACT / 2, contact + CONTACT)
+        self.terminal(gate, middle, contact + CONTACT + 0.06 if down else contact - 0.06, channel)
+        return right
+
+    def tap_column(self, x, y, height, net, channel, down):
+        self.box(TAP, x, y, x + TAP_WIDTH, y + height)
+        span = self.contact_column(x + TAP_WIDTH / 2, y, y + height)
+        self.terminal(net, x + TAP_WIDTH / 2, span[down], channel)
+        return x + TAP_WIDTH
+
+    def tap_rail(self, x0, x1, y, net):
+        """a horizontal tap under met1 and met2 of its net"""
+        self.box(TAP, x0, y, x1, y + TAP_WIDTH)
+        count = int((x1 - x0 - 0.24 - CONTACT) / CONTACT_PITCH) + 1
+        start = (x0 + x1 - (count - 1) * CONTACT_PITCH - CONTACT) / 2
+        for n in range(count):
+            self.box(LICON, start + n * CONTACT_PITCH, y + 0.12, start + n * CONTACT_PITCH + CONTACT, y + 0.29)
+        self.box(LI, start - 0.08, y + 0.04, start + (count - 1) * CONTACT_PITCH + CONTACT + 0.08, y + 0.37)
+        count = int((x1 - x0 - 0.4 - CONTACT) / MCON_PITCH) + 1
+        start = (x0 + x1 - (count - 1) * MCON_PITCH - CONTACT) / 2
+        for n in range(count):
+            self.box(MCON, start + n * MCON_PITCH, y + 0.12, start + n * MCON_PITCH + CONTACT, y + 0.29)
+        self.box(MET1, x0, y, x1, y + TAP_WIDTH)
+        count = int((x1 - x0 - 0.4 - 0.15) / 0.5) + 1
+        start = (x0 + x1 - (count - 1) * 0.5 - 0.15) / 2
+        for n in range(count):
+            self.box(VIA1, start + n * 0.5, y + 0.13, start + n * 0.5 + 0.15, y + 0.28)
+        self.rails.append((net, x0, x1, y))
+
+
+def bound(boxes, grow):
+    return (min(b[0] for b in boxes) - grow, min(b[1] for b in boxes) - grow,
+            max(b[2] for b in boxes) + grow, max(b[3] for b in boxes) + grow)
+
+
+class Channel:
+    """horizontal met2 tracks between two rows; terminals reach them on met1 from below and above"""
+
+    def __init__(self, index, below, above):
+        self.index = index
+        shared = below & above
+        self.nets = sorted(below - shared) + sorted(shared) + sorted(above - shared)
+        self.y = {}
+
+    def place(self, bottom):
+        for n, net in enumerate(self.nets):
+            self.y[net] = bottom + TRACK / 2 + n * TRACK_PITCH
+        return bottom + len(self.nets) * TRACK_PITCH - (TRACK_PITCH - TRACK)
+
+    def span(self, net, x, attach):
+        y = self.y[net]
+        return (x, min(attach, y - 0.175), max(attach, y + 0.175))
+
+    def clashes(self, drawn, trial):
+        """whether a strip of trial would touch a strip of another net in drawn"""
+        spans = [(net, self.span(net, x, attach)) for net, x, attach, channel in drawn if channel == self.index]
+        for net, x, attach, channel in trial:
+            if channel != self.index:
+                continue
+            _, low, high = self.span(net, x, attach)
+            for other, (x_other, low_other, high_other) in spans:
+                if (other != net or abs(x - x_other) > 0.001) and abs(x - x_other) < STRIP + 0.15 and low < high_other + 0.15 and low_other < high + 0.15:
+                    return True
+        return False
+
+
+def mos_row(drawing, x, y, units, channel, pmos, down, rail, well_extra=None, channels=None, rail_end=0.0):
+    """units: (w, l, (drain, gate, source), lvt); y is the diffusion edge that faces the channel.
+    A row that reaches its channel downwards slides right, device by device, until no strip clashes;
+    returns the row's lowest and highest edge, its right end and its rail."""
+    diffs = []
+    flavour = []
+    for n, (w, l, nets, lvt) in enumerate(units):
+        if n:
+            x += GROUP_GAP if lvt != units[n - 1][3] else DEVICE_GAP
+        if down and channels is not None:
+            while True:
+                trial = Drawing(dry=True)
+                trial.mos(x, y, w, l, nets, channel.index, down)
+                if not channel.clashes(drawing.terminals, trial.terminals):
+                    break
+                x += 0.1
+        right = drawing.mos(x, y, w, l, nets, channel.index, down)
+        diffs.append((x, y, right, y + w))
+        flavour.append(lvt)
+        x = right
+    start, end = diffs[0][0], diffs[-1][2]
+    top = max(d[3] for d in diffs)
+    implant_layer, tap_layer = (PSDM, NSDM) if pmos else (NSDM, PSDM)
+    drawing.box(implant_layer, *bound(diffs, 0.125))
+    rail_box = None
+    if rail:
+        rail_y = top + TAP_GAP if down else y - TAP_GAP - TAP_WIDTH
+        rail_box = (start, rail_y, max(end, rail_end), rail_y + TAP_WIDTH)
+        drawing.tap_rail(rail_box[0], rail_box[2], rail_y, "VDDA" if pmos else "VSS")
+        drawing.box(tap_layer, *bound([rail_box], 0.125))
+    run = []
+    for diff, lvt in zip(diffs + [None], flavour + [False]):
+        if lvt:
+            run.append(diff)
+        elif run:
+            drawing.box(LVTN, *bound(run, 0.18))
+            run = []
+    if pmos:
+        drawing.box(NWELL, *bound(diffs + [b for b in (rail_box, well_extra) if b], 0.18))
+    low = min(y - (PAD if down else 0.13), rail_box[1] if rail_box else y)
+    high = max(top + (0.13 if down else PAD), rail_box[3] if rail_box else top)
+    return low, high, end, rail_box
+
+
+def follower_row(drawing, x, y, units, channel):
+    """each unit in its own n-well with a tap beside its source, reaching its channel downwards.
+    The row moves right as a whole until no strip clashes, which keeps the units evenly spaced."""
+
+    def place(target, start):
+        boxes = []
+        for w, l, nets, well in units:
+            tap_right = target.tap_column(start, y, w, well, channel.index, True)
+            left = tap_right + TAP_GAP
+            right = target.mos(left, y, w, l, nets, channel.index, True)
+            target.box(NSDM, start - 0.125, y - 0.125, tap_right + 0.125, y + w + 0.125)
+            target.box(PSDM, left - 0.125, y - 0.125, right + 0.125, y + w + 0.125)
+            target.box(NWELL, start - 0.18, y - 0.18, right + 0.18, y + w + 0.18)
+            boxes.append((start, y, right, y + w))
+            start = right + 0.18 + WELL_GAP + 0.18
+        return boxes
+
+    while True:
+        trial = Drawing(dry=True)
+        place(trial, x)
+        if not channel.clashes(drawing.terminals, trial.terminals):
+            break
+        x += 0.05
+    drawing.box(LVTN, *bound(place(drawing, x), 0.18))
+
+
+def resistor_array(drawing, x, y, count):
+    """vertical res_high_po segments with slotted head contacts"""
+    bottom_head = (y, y + RES_HEAD + 0.08)
+    body = (y + RES_HEAD, y + RES_HEAD + RES_LENGTH)
+    top_head = (body[1] - 0.08, body[1] + RES_HEAD)
+    centres = [x + RES_WIDTH / 2 + n * RES_PITCH for n in range(count)]
+    for centre in centres:
+        left, right = centre - RES_WIDTH / 2, centre + RES_WIDTH / 2
+        drawing.box(POLY, left, y, right, top_head[1])
+        drawing.box(POLYRES, left, body[0], right, body[1])
+        for low, high in (bottom_head, top_head):
+            drawing.box(LICON, centre - 0.095, low + 0.12, centre + 0.095, low + 2.12)
+            drawing.box(LI, left, low, right, high)
+    outline = (x, y, centres[-1] + RES_WIDTH / 2, top_head[1])
+    drawing.box(RPM, *bound([outline], 0.2))
+    drawing.box(PSDM, *bound([outline], 0.2))
+    drawing.box(NPC, *bound([outline], 0.095))
+    return centres, bottom_head, top_head
+
+
+def head_metal(drawing, centre, head):
+    drawing.box(MCON, centre - 0.085, head[0] + 0.3, centre + 0.085, head[0] + 0.47)
+    drawing.box(MCON, centre - 0.085, head[1] - 0.47, centre + 0.085, head[1] - 0.3)
+    drawing.box(MET1, centre - RES_WIDTH / 2, head[0] + 0.24, centre + RES_WIDTH / 2, head[1] - 0.24)
+
+
+def head_bridge(drawing, layer, first, second, head):
+    drawing.box(layer, first - RES_WIDTH / 2, head[0] + 0.24, second + RES_WIDTH / 2, head[1] - 0.24)
+
+
+def plan(device):
+    def units(name, count, bulk, model):
+        w, l, nets, drawn_bulk, drawn_model = device[name]
+        if drawn_bulk != bulk or drawn_model != "sky130_fd_pr__" + model:
+            sys.exit(f"{name} is {drawn_model} on {drawn_bulk}, and its place is for {model} on {bulk}")
+        return [(w / count, l, nets, model.endswith("lvt"))] * count
+
+    def dummy(name, count, net):
+        w, l, model = device[name][0], device[name][1], device[name][4]
+        return (w / count, l, (net, net, net), model.endswith("lvt"))
+
+    def row(names, bulk, model):
+        return [unit for name in names for unit in units(name, 1, bulk, model)]
+
+    tail = units("XM1B", 2, "VSS", "nfet_01v8")
+    sig, thr = units("XM1S", 2, "VSS", "nfet_01v8_lvt"), units("XM1T", 2, "VSS", "nfet_01v8_lvt")
+    nmos = (tail[:1] + [dummy("XM1S", 2, "VSS"), sig[0], thr[0], thr[1], sig[1], dummy("XM1S", 2, "VSS")] + tail[1:]
+            + row(["XM2S", "XM2T", "XM2B", "XMND", "XMNO", "XMPD"], "VSS", "nfet_01v8"))
+    pmos = (row(["XLDS", "XLXS", "XLXT", "XLDT", "XP2M", "XP2O", "XMBD", "XMBO"], "VDDA", "pfet_01v8_lvt")
+            + row(["XMBT", "XMPU"], "VDDA", "pfet_01v8"))
+    source_sig, source_thr = units("XMIS", 2, "VDDA", "pfet_01v8"), units("XMIT", 2, "VDDA", "pfet_01v8")
+    sources = [dummy("XMIS", 2, "VDDA"), source_sig[0], source_thr[0], source_thr[1], source_sig[1], dummy("XMIS", 2, "VDDA")]
+    follower = []
+    for name, well in (("XMFS", "S_SIG"), ("XMFA", "S_THR")):
+        w, l, nets, bulk, model = device[name]
+        if bulk != well or model != "sky130_fd_pr__pfet_01v8_lvt":
+            sys.exit(f"{name} is {model} on {bulk}, and its place is for pfet_01v8_lvt on {well}")
+        follower.append((w / 2, l, nets, well))
+    rest = (follower[0][0], follower[0][1], ("VDDA",) * 3, "VDDA")
+    followers = [rest, follower[0], follower[1], follower[1], follower[0], rest]
+    return nmos, pmos, sources, followers
+
+
+def nets_of(units, extra=()):
+    found = set(extra)
+    for unit in units:
+        found.update(unit[2])
+    return found
+
+
+def main():
+    nmos, pmos, sources, followers = plan(devices())
+    drawing = Drawing()
+
+    # channel 0 under the resistors, 1 between the comparator's rows, 2 between the sources and the followers
+    feet = Channel(0, set(), {"S_SIG", "S_THR", "T_SIG", "T_THR", "VSS"})
+    main_channel = Channel(1, nets_of(nmos), nets_of(pmos))
+    upper = Channel(2, nets_of(sources), nets_of(followers, [unit[3] for unit in followers]))
+    channels = [feet, main_channel, upper]
+    top = feet.place(0.5)
+
+    # resistors: dummy, S T T S S T T S, dummy
+    order = ["dummy", "S1", "T1", "T2", "S2", "S3", "T3", "T4", "S4", "end"]
+    base = top + MARGIN + 0.3
+    centres, bottom_head, top_head = resistor_array(drawing, 1.0, base, len(order))
+    at = dict(zip(order, centres))
+    for end in (at["dummy"], at["end"]):
+        drawing.box(MET1, end - STRIP / 2, bottom_head[0] + 0.24, end + STRIP / 2, top_head[1] - 0.24)
+        head_metal(drawing, end, bottom_head)
+        head_metal(drawing, end, top_head)
+        drawing.terminal("VSS", end, bottom_head[0] + 0.24, 0)
+    for first, second in (("S1", "S2"), ("S3", "S4")):
+        head_metal(drawing, at[first], top_head)
+        head_metal(drawing, at[second], top_head)
+        head_bridge(drawing, MET1, at[first], at[second], top_head)
+    for first, second in (("T1", "T2"), ("T3", "T4")):
+        head_bridge(drawing, LI, at[first], at[second], top_head)
+    head_metal(drawing, at["T2"], bottom_head)
+    head_metal(drawing, at["T3"], bottom_head)
+    head_bridge(drawing, MET1, at["T2"], at["T3"], bottom_head)
+    head_bridge(drawing, LI, at["S2"], at["S3"], bottom_head)
+    for name, net in (("S1", "S_SIG"), ("T1", "S_THR"), ("T4", "T_THR"), ("S4", "T_SIG")):
+        head_metal(drawing, at[name], bottom_head)
+        drawing.terminal(net, at[name], bottom_head[0] + 0.24, 0)
+
+    # nets that change channel climb on spines between the resistors and the rows, away from the devices
+    count = {}
+    for channel in channels:
+        for net in channel.nets:
+            count[net] = count.get(net, 0) + 1
+    climbing = ["VSS", "VDDA"] + sorted(net for net in count if count[net] > 1 and net not in ("VSS", "VDDA"))
+    zone = centres[-1] + RES_WIDTH / 2 + 2.5
+    spine_x = {net: zone + n * SPINE_PITCH for n, net in enumerate(climbing)}
+    row_x = zone + len(climbing) * SPINE_PITCH + 1.0
+
+    # comparator: nmos reaching up, pmos reaching down, one channel between them
+    high = mos_row(drawing, row_x, base + TAP_WIDTH + TAP_GAP, nmos, main_channel, False, False, True)[1]
+    top = main_channel.place(high + MARGIN)
+    sources_end = mos_row(Drawing(dry=True), row_x, 0.0, sources, upper, True, False, False)[2]
+    rail = mos_row(drawing, row_x, top + MARGIN + PAD + 0.1, pmos, main_channel, True, True, True,
+                   channels=channels, rail_end=sources_end)[3]
+
+    # follower sources share the pmos well and rail, the followers sit above them
+    source_y = rail[3] + TAP_GAP
+    high = mos_row(drawing, row_x, source_y, sources, upper, True, False, False, well_extra=rail)[1]
+    top = upper.place(high + MARGIN)
+    follower_row(drawing, row_x, top + MARGIN + PAD + 0.1, followers, upper)
+
+    # spines of the ports that stay in one channel sit over their own terminals
+    where = {}
+    for channel in channels:
+        for net, y in channel.y.items():
+            where.setdefault(net, []).append(y)
+    for net, x0, x1, y in drawing.rails:
+        where[net].append(y + TAP_WIDTH / 2)
+    wanted = sorted(net for net in where if len(where[net]) > 1 or net in PORTS)
+    taken = []
+    for net in sorted((net for net in wanted if net not in spine_x),
+                      key=lambda net: sorted(x for name, x, _, _ in drawing.terminals if name == net)[0]):
+        xs = sorted(x for name, x, _, _ in drawing.terminals if name == net)
+        x, low, high = xs[len(xs) // 2], min(where[net]) - 1.0, max(where[net]) + 1.0
+        while any(abs(x - other) < SPINE_PITCH and low < ceiling and floor < high for other, floor, ceiling in taken):
+            x += 0.1
+        spine_x[net] = round(x * 200) / 200
+        taken.append((spine_x[net], low, high))
+
+    # strips, tracks, rails and spines
+    extent = {}
+    for net, x, attach, index in drawing.terminals:
+        y = channels[index].y[net]
+        drawing.box(MET1, x - STRIP / 2, min(attach, y - 0.175), x + STRIP / 2, max(attach, y + 0.175))
+        drawing.box(VIA1, x - 0.075, y - 0.075, x + 0.075, y + 0.075)
+        extent.setdefault((index, net), []).append(x)
+    ends = {}
+    for channel in channels:
+        for net, y in channel.y.items():
+            xs = extent.get((channel.index, net), [])
+            if net in spine_x:
+                xs = xs + [spine_x[net]]
+                drawing.box(VIA2, spine_x[net] - 0.1, y - 0.1, spine_x[net] + 0.1, y + 0.1)
+                ends.setdefault(net, []).append(y)
+            drawing.box(MET2, min(xs) - 0.3, y - TRACK / 2, max(xs) + 0.3, y + TRACK / 2)
+    for net, x0, x1, y in drawing.rails:
+        middle = y + TAP_WIDTH / 2
+        drawing.box(MET2, min(x0, spine_x[net] - 0.3), y, x1, y + TAP_WIDTH)
+        drawing.box(VIA2, spine_x[net] - 0.1, middle - 0.1, spine_x[net] + 0.1, middle + 0.1)
+        ends.setdefault(net, []).append(middle)
+    for net, ys in ends.items():
+        x = spine_x[net]
+        low, high = min(ys) - 0.2, max(max(ys) + 0.2, min(ys) + 0.8)
+        drawing.box(MET3, x - SPINE / 2, low, x + SPINE / 2, high)
+        if net in PORTS:
+            drawing.label(MET3_LABEL, net, x, high - 0.2)
+    missing = [net for net in PORTS if net not in ends]
+    if missing:
+        sys.exit(f"ports without a spine: {missing}")
+
+    os.makedirs(os.path.dirname(OUTPUT), exist_ok=True)
+    drawing.layout.write(OUTPUT)
+    box = drawing.cell.bbox()
+    print(f"stab_core: {box.width() / 1000:.2f} x {box.height() / 1000:.2f} um, {OUTPUT}")
+
+
+if __name__ == "__main__":
+    main()
