@@ -13,7 +13,7 @@ Vramp INQ INR pwl(0 0 {t_ramp} 0 {t_ramp+1u} {ramp_on*(v_start-vlevel)} {t_top} 
 Vstep INS INQ pwl(0 0 20u 0 20.02u {step_mv*1m})
 
 .control
-tran 10n 72u
+tran 10n 96u
 * the control section can't read .param values: 15u and 16u are t_rest and t_ramp of the trip point
 meas tran in_rest find v(in) at=15u
 meas tran base_rest find v(xdut.base) at=15u

@@ -16,21 +16,21 @@ STAB level: trip points against the input's resting level, a half-rate ramp, and
 foreach level 0.2 0.3 0.4 0.5
   alterparam vlevel = $level
   reset
-  tran 10n 72u
+  tran 10n 96u
 end
 alterparam vlevel = 0.3
-alterparam rate = 0.3e3
+alterparam rate = 0.2e3
 alterparam span = 40m
 reset
-tran 10n 155u
-alterparam rate = 0.6e3
+tran 10n 222u
+alterparam rate = 0.4e3
 alterparam span = 30m
 alterparam vlevel = 0.5
 alterparam b0 = 1
 alterparam b1 = 1
 alterparam b2 = 1
 reset
-tran 10n 72u
+tran 10n 96u
 quit
 .endc
 .end

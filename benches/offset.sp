@@ -8,5 +8,5 @@ STAB offset: trip point at trim code 0, one mismatch sample
 
 
 .meas tran threshold_mv param='trip_mv - thr_mv'
-.tran 10n 72u
+.tran 10n 96u
 .end

@@ -20,7 +20,7 @@ while k le 7
   alterparam b2 = $&bit2
   alterparam neg = $&negative
   reset
-  tran 10n 72u
+  tran 10n 96u
   let k = k + 1
 end
 quit

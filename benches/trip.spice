@@ -1,5 +1,5 @@
 * trip point on a slow ramp: IN rests at vlevel, steps to 20 mV below the expected trip point and climbs at rate
-.param vlevel=0.35 rate=0.6e3 span=30m
+.param vlevel=0.35 rate=0.4e3 span=30m
 .param expect_mv={thr_mv + 2*(1-2*neg)*(b0+2*b1+4*b2)}
 .param t_rest=15u t_ramp=16u
 .param v_start={vlevel + (expect_mv - 20)*1m}

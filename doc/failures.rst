@@ -230,6 +230,12 @@ Comparator delay moved the trip point by more than 0.2 mV at ss_cold
    delay at the small overdrive of a ramp times the rate. Fix: ramps of 0.6 and 0.3 mV/us, the slower one over 40 mV
    so that it still outruns the filter; 0.142 mV at ss_cold in the last sign-off run.
 
+Half-rate error close to its limit on the extracted core
+   With the drawn core in every bench, ramp_rate_error read 0.192 mV at ss_cold (thr_mv = 50) and 0.197 mV
+   (thr_mv = 10) against 0.2 mV, because the extracted comparator is slower (delay 374 ns against 281 ns on the
+   schematic). Fix: ramps of 0.4 and 0.2 mV/us, which still outrun the pseudo-resistor's largest slew (about
+   0.07 mV/us at ff_hot); 0.134 mV at ss_cold and 0.098 mV at ff_hot.
+
 Start-up bench
 --------------
 
@@ -269,3 +275,10 @@ Output buffer tail in triode
    tail, so the tail was current-limited by them. Fix: the dump branch ends in a diode, and the dump switch is 16
    times wider than the output switch, so it takes the tail while stage 2 rests high. The tail then keeps 0.17 to
    0.26 V against a saturation voltage of 0.07 to 0.10 V, and the delay bench prints a VDDA step of 0.13 nA at tt.
+
+No operating point in power-down at ss_cold
+   At gmin = 1e-15 every bench that starts in power-down fell back to a transient operating point at ss_cold
+   (level, trim, delay and the chain). Cause: the output buffer's tail node floated between off devices in
+   power-down, held only by junction leakage, and removing the buffer from a copy of the deck let the DC solution
+   converge. Fix: XMPT pulls the tail to ground while PDA is high. The level, delay and startup benches at ss_cold
+   then found DC operating points (``signoff sim signoff/stab.toml delay level startup --corner ss_cold``).

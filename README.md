@@ -20,9 +20,9 @@ wake-up time, and the whole macro draws 6.97 uW at the typical corner with a 50 
 | block | file | contents |
 |---|---|---|
 | stab_bias | spice/stab_bias.spice | weak-inversion beta multiplier, capacitor-kicked start-up, power-down cut, VDDA rebuffer of PD |
-| stab_filter | spice/stab_filter.spice | anti-series PMOS pseudo-resistor with translinear gate bias, 5 pF MIM C_F, fast-settle switch |
+| stab_filter | spice/stab_filter.spice | anti-series long-channel NMOS pseudo-resistor whose gate a replica loop holds above the common source X, 5 pF MIM C_F, fast-settle switch that also ties X to IN |
 | stab_thr | spice/stab_thr.spice | IREF mirror to I_MAIN and I_BAL, seven steered trim unit pairs, static control rebuffers |
-| stab_core | spice/stab_core.spice | followers MFS and MFA, R_S and R_T, two-stage comparator with a current-steered output buffer |
+| stab_core | spice/stab_core.spice, layout/stab_core.py | followers MFS and MFA, R_S and R_T, two-stage comparator with a current-steered output buffer; drawn by layout/stab_core.py (78 x 113 um) and simulated extracted |
 | stab_seq | rtl/stab_seq.sv | wake-up sequencer, synthesised to sky130_fd_sc_hd by syn/stab_seq.tcl |
 | stab_analog, stab | spice/stab_analog.spice, spice/stab.spice | hierarchy |
 
