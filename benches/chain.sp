@@ -74,7 +74,7 @@ Xload_ready READY 0 0 VDDD VDDD READY_B sky130_fd_sc_hd__inv_1
 set wr_singlescale
 set wr_vecnames
 run
-wrdata chain.dat v(xdut.xana.t_thr) v(xdut.xana.t_sig) v(xdut.xana.base) v(in) v(ready) v(hit)
+wrdata chain.dat v(xdut.xana.t_thr) v(xdut.xana.t_sig) v(xdut.xana.base) v(in) v(ready) v(hit) v(xdut.xana.s_thr) i(viref) v(xdut.fs)
 quit
 .endc
 .end

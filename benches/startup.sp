@@ -24,7 +24,8 @@ Rpdr PDR_SOURCE PDR 10k
 Xramp VDDR 0 PDR VBPR VBNR PDAR PDABR stab_bias
 
 * the real line loads: every block that hangs on the bias, on supplies of their own so that
-* the bias supply current is the block current alone, with IREF = 50 nA and IN resting at 0.35 V
+* the bias supply current is the block current alone, with IREF = 50 nA, IN resting at 0.35 V and FS
+* closed, as the sequencer holds it through the first 12 us of a wake-up
 Vload VLOAD 0 {vdd}
 Vloadr VLOADR 0 PWL(0 0 {t_ramp} 0 {t_ramp+ramp} {vdd})
 Vrefs SUP 0 {vdd}
@@ -33,11 +34,11 @@ Xref SUP IREF bench_iref thr_mv=10
 Xthr VLOAD 0 IREF 0 0 0 0 PDA PDAB VBP VBN T_MAIN S_THR T_SIG S_SIG stab_thr
 Vmain T_MAIN T_THR 0
 Xcore VLOAD 0 INF BASEF T_THR S_THR T_SIG S_SIG VBP VBN PDA PDAB CMP stab_core
-Xfilter VLOAD 0 INF BASEF 0 PDA PDAB VBP VBN stab_filter
+Xfilter VLOAD 0 INF BASEF VLOAD PDA PDAB VBP VBN stab_filter
 Xrefr SUP IREFR bench_iref thr_mv=10
 Xthrr VLOADR 0 IREFR 0 0 0 0 PDAR PDABR VBPR VBNR T_THRR S_THRR T_SIGR S_SIGR stab_thr
 Xcorer VLOADR 0 INF BASEFR T_THRR S_THRR T_SIGR S_SIGR VBPR VBNR PDAR PDABR CMPR stab_core
-Xfilterr VLOADR 0 INF BASEFR 0 PDAR PDABR VBPR VBNR stab_filter
+Xfilterr VLOADR 0 INF BASEFR VLOADR PDAR PDABR VBPR VBNR stab_filter
 
 * unit sources on both lines into mid-rail
 Vmidr MIDR 0 PWL(0 0 {t_ramp} 0 {t_ramp+ramp} {vdd/2})
@@ -95,6 +96,13 @@ if main[n] lt 25n
 end
 let imain_na = main[n] * 1e9
 
+* and to within 0.5 %, the share of the threshold that the reference may still owe when fast-settle ends
+let bad = abs(main - main[n]) gt 0.005 * abs(main[n])
+let imain_half_percent_us = 1e6 * (vecmax(bad * time) - t_release)
+if main[n] lt 25n
+  let imain_half_percent_us = 1e6 * (t_stop - t_release)
+end
+
 * a bias settled before the ramp ends counts as zero
 if release_us lt 0
   let release_us = 0
@@ -113,6 +121,7 @@ echo "settle_us = $&settle_us"
 echo "ib_na = $&ib_na"
 echo "pd_na = $&pd_na"
 echo "imain_us = $&imain_us"
+echo "imain_half_percent_us = $&imain_half_percent_us"
 echo "imain_na = $&imain_na"
 .endc
 .end

@@ -64,15 +64,44 @@ def count_errors(time, hit, logic_high, windows, awake_from):
     return errors + int((~claimed).sum())
 
 
+def settle_time(time, signal, release, stop, final, tolerance):
+    """Seconds from release to the last sample before stop that lies more than tolerance * |final| from final,
+    or None when the signal is still outside at stop."""
+    if not time[0] <= release < stop <= time[-1]:
+        raise ValueError("the record does not span the settling window")
+    if final == 0:
+        raise ValueError("a final value of zero has no relative tolerance")
+    window = (time >= release) & (time < stop)
+    outside = np.abs(signal[window] - final) > tolerance * abs(final)
+    times = time[window]
+    if outside[-1]:
+        return None
+    if not outside.any():
+        return 0.0
+    return times[np.flatnonzero(outside)[-1] + 1] - release
+
+
+def opening_time(time, fs, logic_high, release, stop):
+    """Seconds from release to the first falling edge of FS before stop, which is when fast-settle opens."""
+    falls = crossings(time, fs, logic_high / 2, rising=False)
+    falls = falls[(falls > release) & (falls < stop)]
+    if not falls.size:
+        raise ValueError("FS does not open between PD release and the first pulse")
+    return falls[0] - release
+
+
 SCHEDULE = ["t_release", "t_first", "t_below", "t_above", "t_far", "t_after", "t_window", "t_final", "t_stop", "vddd"]
-NODES = ["v(xdut.xana.t_thr)", "v(xdut.xana.t_sig)", "v(xdut.xana.base)", "v(in)", "v(ready)", "v(hit)"]
+NODES = ["v(xdut.xana.t_thr)", "v(xdut.xana.t_sig)", "v(xdut.xana.base)", "v(in)", "v(ready)", "v(hit)",
+         "v(xdut.xana.s_thr)", "i(viref)", "v(xdut.fs)"]
+SETTLED_FRACTION = 0.005
+FS_GUARD = 0.1e-6
 
 
 def figures(table_path, deck_path):
     at = deck_parameters(deck_path, SCHEDULE)
     wave = read_table(table_path, NODES)
     time = wave["time"]
-    thr, sig, base, vin, ready, hit = (wave[name] for name in NODES)
+    thr, sig, base, vin, ready, hit, follower, iref, fs = (wave[name] for name in NODES)
     if time[-1] < at["t_stop"] * 0.999:
         raise ValueError(f"the record ends at {time[-1]:.4g} s, before the deck's stop time")
     final = final_threshold(time, thr, sig, base, vin, at["t_final"], at["t_stop"])
@@ -82,7 +111,21 @@ def figures(table_path, deck_path):
                (at["t_far"], at["t_far"] + at["t_window"], 1),
                (at["t_after"], at["t_after"] + at["t_window"], 1)]
     errors = count_errors(time, hit, at["vddd"], windows, at["t_release"])
-    return {"wake_us": wake * 1e6, "errors": errors, "final_mv": final * 1e3}
+
+    # I_MAIN is read as the drop across R_T, which carries it alone at trim code 0. Both are judged up to 0.1 us
+    # before FS opens, because the edge of FS kicks the pin and R_T for about 2 us. A current still outside
+    # 0.5 % then is given the time of the first pulse.
+    opening = opening_time(time, fs, at["vddd"], at["t_release"], at["t_first"])
+    end = (time >= at["t_final"]) & (time <= at["t_stop"])
+    late = at["t_first"] - at["t_release"]
+    settled = {}
+    for name, signal in (("main", thr - follower), ("iref", iref)):
+        found = settle_time(time, signal, at["t_release"], at["t_release"] + opening - FS_GUARD,
+                            float(np.mean(signal[end])), SETTLED_FRACTION)
+        settled[name] = late if found is None else found
+    return {"wake_us": wake * 1e6, "errors": errors, "final_mv": final * 1e3,
+            "main_settle_us": settled["main"] * 1e6, "iref_settle_us": settled["iref"] * 1e6,
+            "fs_open_us": opening * 1e6, "settle_margin_us": (opening - max(settled.values())) * 1e6}
 
 
 def main(argv=None):

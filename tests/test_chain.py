@@ -1,7 +1,7 @@
 import numpy as np
 import pytest
 
-from stab.chain import count_errors, crossings, figures, final_threshold, wake_time
+from stab.chain import count_errors, crossings, figures, final_threshold, opening_time, settle_time, wake_time
 from stab.waves import deck_parameters, read_table
 
 US = 1e-6
@@ -112,7 +112,8 @@ def test_hits_before_release_are_not_counted():
 
 
 def write_chain(folder, rows, header=None):
-    names = header or "time v(xdut.xana.t_thr) v(xdut.xana.t_sig) v(xdut.xana.base) v(in) v(ready) v(hit)"
+    names = header or ("time v(xdut.xana.t_thr) v(xdut.xana.t_sig) v(xdut.xana.base) v(in) v(ready) v(hit)"
+                       " v(xdut.xana.s_thr) i(viref) v(xdut.fs)")
     table = folder / "chain.dat"
     table.write_text(names + "\n" + "\n".join(" ".join(f"{value:.9e}" for value in row) for row in rows) + "\n")
     deck = folder / "run.sp"
@@ -121,15 +122,43 @@ def write_chain(folder, rows, header=None):
     return table, deck
 
 
-def test_figures_from_files(tmp_path):
+def supply_side(time, main_tau=1 * US, iref_tau=0.5 * US, open_at=23.8 * US):
+    """Drop across R_T, IREF at the pin and FS for a release at 10 us: 10 mV and 50 nA, each rising from zero."""
+    awake = np.clip(time - 10 * US, 0, None)
+    drop = np.where(time >= 10 * US, 0.010 * (1 - np.exp(-awake / main_tau)), 0.0)
+    iref = np.where(time >= 10 * US, 50e-9 * (1 - np.exp(-awake / iref_tau)), 0.0)
+    fs = np.where((time >= 11 * US) & (time < open_at), VDD, 0.0)
+    return drop, iref, fs
+
+
+def chain_rows(main_tau=1 * US, iref_tau=0.5 * US, open_at=23.8 * US):
     time, thr, sig, base, vin, ready = record()
     _, hit = hits([56 * US, 71 * US, 91 * US], width=1 * US)
     hit = np.interp(time, np.arange(0, 120 * US, 10e-9), hit)
-    table, deck = write_chain(tmp_path, np.column_stack([time, thr, sig, base, vin, ready, hit]))
+    drop, iref, fs = supply_side(time, main_tau, iref_tau, open_at)
+    return np.column_stack([time, thr, sig, base, vin, ready, hit, thr - drop, iref, fs])
+
+
+def test_figures_from_files(tmp_path):
+    table, deck = write_chain(tmp_path, chain_rows())
     found = figures(table, deck)
     assert found["wake_us"] == pytest.approx(15.5, abs=0.05)
     assert found["errors"] == 0
     assert found["final_mv"] == pytest.approx(10.0, abs=1e-3)
+    # 1 us and 0.5 us time constants reach 0.5 % after ln 200 of them
+    assert found["main_settle_us"] == pytest.approx(np.log(200), abs=0.05)
+    assert found["iref_settle_us"] == pytest.approx(0.5 * np.log(200), abs=0.05)
+    assert found["fs_open_us"] == pytest.approx(13.8, abs=0.02)
+    assert found["settle_margin_us"] == pytest.approx(13.8 - np.log(200), abs=0.05)
+
+
+def test_slower_of_main_and_iref_sets_the_margin_in_either_order(tmp_path):
+    slow_main = figures(*write_chain(tmp_path, chain_rows(main_tau=2 * US, iref_tau=0.5 * US)))
+    slow_iref = figures(*write_chain(tmp_path, chain_rows(main_tau=0.5 * US, iref_tau=2 * US)))
+    assert slow_main["settle_margin_us"] == pytest.approx(13.8 - 2 * np.log(200), abs=0.05)
+    assert slow_iref["settle_margin_us"] == pytest.approx(13.8 - 2 * np.log(200), abs=0.05)
+    assert slow_iref["iref_settle_us"] == pytest.approx(2 * np.log(200), abs=0.05)
+    assert slow_iref["main_settle_us"] == pytest.approx(0.5 * np.log(200), abs=0.05)
 
 
 def test_missing_node_fails(tmp_path):
@@ -140,14 +169,78 @@ def test_missing_node_fails(tmp_path):
         figures(table, deck)
 
 
+def test_settle_time_known_answers():
+    time = np.arange(0, 40 * US, 10e-9)
+    rise = np.where(time >= 10 * US, 1 - np.exp(-np.clip(time - 10 * US, 0, None) / (2 * US)), 0.0)
+    assert settle_time(time, rise, 10 * US, 35 * US, 1.0, 0.005) == pytest.approx(2 * np.log(200) * US, abs=20e-9)
+    assert settle_time(time, rise, 10 * US, 35 * US, 1.0, 0.01) == pytest.approx(2 * np.log(100) * US, abs=20e-9)
+    # a source that overshoots by 2 % and returns counts until it is back inside
+    bump = 1 + 0.02 * ((time > 20 * US) & (time < 25 * US))
+    assert settle_time(time, bump, 10 * US, 35 * US, 1.0, 0.005) == pytest.approx(15 * US, abs=20e-9)
+
+
+def test_settle_time_still_moving_at_the_end_is_none():
+    time = np.arange(0, 40 * US, 10e-9)
+    ramp = time / (40 * US)
+    assert settle_time(time, ramp, 10 * US, 30 * US, 1.0, 0.005) is None
+
+
+def test_current_unsettled_when_fs_opens_gives_the_first_pulse(tmp_path):
+    # 4 us falls short of 0.5 % by 13.8 us after release (needs 4 ln 200 = 21.2 us)
+    found = figures(*write_chain(tmp_path, chain_rows(main_tau=4 * US)))
+    assert found["main_settle_us"] == pytest.approx(30.0)
+    assert found["settle_margin_us"] == pytest.approx(13.8 - 30.0, abs=0.02)
+
+
+def test_kick_after_fs_opens_is_not_counted(tmp_path):
+    rows = chain_rows()
+    kicked = (rows[:, 0] > 23.9 * US) & (rows[:, 0] < 25 * US)
+    rows[kicked, 8] *= 1.02
+    rows[kicked, 7] -= 0.001
+    found = figures(*write_chain(tmp_path, rows))
+    assert found["iref_settle_us"] == pytest.approx(0.5 * np.log(200), abs=0.05)
+    assert found["main_settle_us"] == pytest.approx(np.log(200), abs=0.05)
+
+
+def test_kick_on_the_edge_of_fs_is_not_counted(tmp_path):
+    rows = chain_rows()
+    kicked = (rows[:, 0] > 23.75 * US) & (rows[:, 0] < 25 * US)
+    rows[kicked, 8] *= 1.02
+    found = figures(*write_chain(tmp_path, rows))
+    assert found["iref_settle_us"] == pytest.approx(0.5 * np.log(200), abs=0.05)
+
+
+def test_kick_before_fs_opens_is_counted(tmp_path):
+    rows = chain_rows()
+    kicked = (rows[:, 0] > 20 * US) & (rows[:, 0] < 21 * US)
+    rows[kicked, 8] *= 1.02
+    found = figures(*write_chain(tmp_path, rows))
+    assert found["iref_settle_us"] == pytest.approx(11.0, abs=0.02)
+
+
+def test_settle_time_refuses_a_window_outside_the_record():
+    time = np.arange(0, 20 * US, 10e-9)
+    with pytest.raises(ValueError):
+        settle_time(time, np.ones(time.size), 10 * US, 40 * US, 1.0, 0.005)
+    with pytest.raises(ValueError):
+        settle_time(time, np.zeros(time.size), 5 * US, 15 * US, 0.0, 0.005)
+
+
+def test_fs_opening_is_the_falling_edge_after_release():
+    time = np.arange(0, 40 * US, 10e-9)
+    fs = np.where((time >= 11 * US) & (time < 24 * US), VDD, 0.0)
+    assert opening_time(time, fs, VDD, 10 * US, 35 * US) == pytest.approx(14 * US, abs=10e-9)
+    with pytest.raises(ValueError):
+        opening_time(time, np.zeros(time.size), VDD, 10 * US, 35 * US)
+
+
 def test_garbled_table_fails():
     with pytest.raises(ValueError):
         read_table("tests/cases/garbled_chain.dat", ["v(in)"])
 
 
 def test_short_record_fails(tmp_path):
-    time, thr, sig, base, vin, ready = record()
-    rows = np.column_stack([time, thr, sig, base, vin, ready, ready])[: time.size // 2]
+    rows = chain_rows()[: chain_rows().shape[0] // 2]
     table, deck = write_chain(tmp_path, rows)
     with pytest.raises(ValueError):
         figures(table, deck)
