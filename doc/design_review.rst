@@ -161,3 +161,87 @@ benches on the schematic, run one bench and corner at a time with ``signoff sim`
      - Filter bench: 0.78 / 0.98 ms (tt), 0.82 / 1.08 ms (ss_cold), 0.69 / 0.83 ms (ff_hot) at 0.2 / 0.5 V, and
        0.50 to 1.71 ms at the twelve crossings. With 20 mismatch samples, 0.43 to 1.85 ms (ss_cold) and 0.40 to
        1.30 ms (ff_hot). A hand deck at 0.7 V over 20 samples at ss, 1.62 V, 70 C gave 0.86 to 2.46 ms.
+
+Review of the first closure
+---------------------------
+
+The first transistor closure was read as netlists and benches and run at more corners, split supplies, power-down
+sequences and mismatch. Each case below names the run that closes it. "Sign-off run" is the whole
+``signoff run`` of signoff/stab.toml and signoff/stab_core.toml in a fresh clone on 2026-12-24, with the core
+drawn and extracted in every bench.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 28
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run, and result
+   * - C1
+     - At ngspice's default gmin BASE rested 1.8 to 3 mV above IN and drifted, which the 119 us chain hid.
+     - serious
+     - Every bench runs at gmin = 1e-15 (``[spice]`` options of both configurations). The buffer tail of the core
+       is pulled to ground in power-down, because it floated between off devices and the operating point fell
+       back to a transient one at ss_cold.
+     - ``scripts/op_check.py`` reads every log of the sign-off run in CI and fails on a fallback: 96 of 96 logs found a DC operating point.
+   * - C2
+     - The bench reference's behavioural loop started about 23 us after release at ss_cold and gmin = 1e-15,
+       which stepped S_THR and left BASE high.
+     - serious
+     - benches/iref.spice is a transistor circuit: a two-stage amplifier forces 4 thr_mv across sixteen
+       res_high_po segments through an NMOS, a cascoded PMOS mirror drives the pin, a clamp holds the mirror while
+       the macro opens its pin, and a start-up pulls the mirror gate until the reference runs. The README's port
+       table states what the IREF source must do.
+     - Chain at every corner prints main_settle_us, iref_settle_us and fs_open_us: I_MAIN within 0.5 % 2.4 to 6.4 us after release against FS opening at 12.75 us, at both thresholds. Startup bench:
+       I_MAIN within 0.5 % in 4.7 us (tt), 5.6 us (ss_cold) and 3.8 us (ff_hot).
+   * - C3
+     - The pseudo-resistor was a short PMOS pair, its time constant spread ninety-fold and its gate sink ran in
+       triode at low input levels.
+     - serious
+     - An anti-series nfet_01v8 pair (L = 16.8 um) with its gate held above X by a replica loop, read before it was
+       built (see the reading of the baseline filter above).
+     - Row filter_tau (0.3 to 3 ms) at every corner: 0.69 to 1.08 ms (sign-off run). Twelve crossings: 0.495 to 1.705 ms.
+       hit_recovery: 0.14 to 0.21 mV at every corner (sign-off run), 0.27 mV worst in the mismatch samples (doc/corners.rst).
+   * - C4
+     - Each hit lifted X, which pumped BASE above the linear shift at high hit rates.
+     - serious
+     - The NMOS pair of C3. X now stays about 20 mV above BASE during a positive hit and is not pumped.
+     - Shift bench (50 mV, 2 us hits at 10 kHz) at every corner: 0.521 mV (tt), 0.485 mV (ss_cold), 0.572 mV (ff_hot), ``signoff sim``. It lies below the linear 1.0 mV, see F2
+       above.
+   * - C5
+     - X floated up to about 1 V while FS was closed.
+     - minor
+     - X, and the loop's copy of it, are tied to IN while FS is closed and in power-down.
+     - Chain wake_us at every corner: 14.75 us at every corner and threshold (sign-off run).
+   * - C6
+     - The output buffer's tail ran in triode, so the VDDA current stepped with CMP.
+     - serious
+     - The dump branch ends in a diode and the dump switch is 16 times wider than the output switch.
+     - Delay bench prints idd_step_na: 1.9 nA (tt), 2.9 nA (ss_cold), 2.0 nA (ff_hot) in the sign-off run, against 92 and 125 nA before the fix.
+   * - C7
+     - A tiny level span at ff, 1.62 V, 70 C read as a figure missing its unit prefix.
+     - minor
+     - ``as_printed = ["span_mv"]`` on the level bench.
+     - Level bench at every corner in the sign-off run.
+   * - C8
+     - A 50 mV threshold needs about 295 nA at the low-resistor corners, above the stated range.
+     - minor
+     - The port table gives about 40 to 300 nA over the resistor corners.
+     - Row iref_headroom (own): the I_MAIN source keeps 240 mV at ss_cold, 548 mV at tt and 878 mV at ff_hot (sign-off run) above its saturation knee at IREF = 300 nA,
+       code +7, 0.5 V level.
+   * - C9
+     - No noise figure, and no hysteresis in stage 1.
+     - to be shown
+     - None needed. The chain's noise is estimated by .noise (sparse solver), and a seeded noise source sized from
+       it drives twenty marginal pulses.
+     - Noise bench: 234, 235 and 243 uV rms at tt, ss_cold and ff_hot on the schematic core, 215 uV at tt on the extracted core (``signoff sim``). On the schematic at tt, R_S and R_T give 88 and 87 uV each and the total falls from
+       234 to 199 uV without them, so the poly resistors do make noise (``signoff sim ... noise --schematic``).
+       Row chatter_double_edges (own, tt): no pulse of twenty gave a second edge (sign-off run), so stage 1 keeps no hysteresis. The estimate exceeds the plan's 0.2 mV budget.
+   * - C10
+     - The trim range at ss, 1.62 V, 0 C, low R and C was +12.19 mV against 12 mV.
+     - minor
+     - None. The case is one of the crossings.
+     - Trim bench at the twelve crossings (doc/corners.rst): 12.17 mV above and 12.18 mV below code 0 at ss,
+       1.62 V, 0 C, low R and C, which holds with 0.17 mV to spare.

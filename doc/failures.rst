@@ -236,6 +236,12 @@ Half-rate error close to its limit on the extracted core
    schematic). Fix: ramps of 0.4 and 0.2 mV/us, which still outrun the pseudo-resistor's largest slew (about
    0.07 mV/us at ff_hot); 0.134 mV at ss_cold and 0.098 mV at ff_hot.
 
+Noise bench could not name the resistors of the extracted core
+   The noise bench printed the share of R_S and R_T by their instance names, which the extracted core does not
+   keep, so the run failed once the core was drawn. Fix: the bench prints the total and the source's share, and
+   the resistors' share was read once on the schematic (``signoff sim ... noise --schematic``), where R_S and R_T
+   give 88 and 87 uV at tt.
+
 Start-up bench
 --------------
 

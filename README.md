@@ -28,27 +28,29 @@ wake-up time, and the whole macro draws 6.97 uW at the typical corner with a 50 
 
 ## Results
 
-The figures below come from one whole sign-off run, `signoff run signoff/stab.toml` on 2026-12-24, which ended
-in SIGNOFF OPEN. Every block was simulated from its SPICE netlist with estimated wire loads (the core is not drawn
-yet), and the sequencer from its synthesised sky130_fd_sc_hd netlist. The table was written by
-scripts/results_table.py from that run's spec/values.csv. Each cell is the worst value at that corner over both
-thresholds (10 and 50 mV) where the row runs at both. The last six rows are the project's own, beside the locked
-ones. Rows marked open are on signoff/pending: the model, its logic bench, the reset test and the flow are not built
-yet.
+The figures below come from one whole sign-off run in a fresh clone on 2026-12-24 (commit 9cc99fd, `bash .ci/run`),
+in which `signoff run signoff/stab.toml` ended in SIGNOFF OPEN and `signoff run signoff/stab_core.toml` in SIGNOFF
+PASS. The core was drawn by layout/stab_core.py and simulated from its extraction (capacitance only) in every bench,
+so powerdown_current, wakeup_time and propagation_delay hold on the extracted core. The other blocks were simulated
+from their SPICE netlists with estimated wire loads, and the sequencer from its synthesised sky130_fd_sc_hd
+netlist, which is why signoff's netlist column reads schematic. The table was written by scripts/results_table.py
+from that run's spec/values.csv. Each cell is the worst value at that corner over both thresholds (10 and 50 mV)
+where the row runs at both. The rows after hold_slack_fast are the project's own. Rows marked open are on
+signoff/pending: the model, its logic bench, the reset test and the flow are not built yet.
 
 | row | limit | tt | ss_cold | ff_hot | from | status |
 |---|---|---|---|---|---|---|
-| active_power | max 16 uW | 6.974 |  |  | schematic | met |
-| active_power_stretch | max 8 uW (stretch) | 6.974 |  |  | schematic | met |
-| powerdown_current | max 50 nA |  |  | 1.852 | schematic | met |
+| active_power | max 16 uW | 7.361 |  |  | schematic | met |
+| active_power_stretch | max 8 uW (stretch) | 7.361 |  |  | schematic | met |
+| powerdown_current | max 50 nA |  |  | 1.402 | schematic | met |
 | wakeup_time | max 20 us | 14.75 | 14.75 | 14.75 | schematic | met |
-| propagation_delay | max 500 ns | 249.5 | 281 | 218.2 | schematic | met |
-| threshold_vs_level | max 2 mV | 0.1184 | 0.1641 | 0.0762 | schematic | met |
-| threshold_offset_sigma | max 4 mV | 2.648 (sigma of 30) |  |  | schematic | met |
-| trim_step | max 1.4 | 1.024 | 0.9338 | 1.149 | schematic | met |
+| propagation_delay | max 500 ns | 331.5 | 375.7 | 290.3 | schematic | met |
+| threshold_vs_level | max 2 mV | 0.2047 | 0.2706 | 0.1965 | schematic | met |
+| threshold_offset_sigma | max 4 mV | 3.098 (sigma of 30) |  |  | schematic | met |
+| trim_step | max 1.4 | 1.024 | 0.9325 | 1.146 | schematic | met |
 | detect_typical | max 0 | 0 |  |  | schematic | met |
 | detect | max 0 | 0 | 0 | 0 | schematic | met |
-| bias_startup | max 5 us | 3.114 | 3.389 | 2.908 | schematic | met |
+| bias_startup | max 5 us | 3.531 | 3.978 | 3.033 | schematic | met |
 | model_agreement | max 1 mV |  |  |  | not built yet | open |
 | baseline_shift_stretch_low | min 0.7 mV (stretch) |  |  |  | not built yet | open |
 | baseline_shift_stretch_high | max 1.3 mV (stretch) |  |  |  | not built yet | open |
@@ -59,26 +61,32 @@ yet.
 | hold_slack_slow | min 0 ns |  |  |  | not built yet | open |
 | setup_slack_fast | min 0 ns |  |  |  | not built yet | open |
 | hold_slack_fast | min 0 ns |  |  |  | not built yet | open |
-| trim_range_positive | min 12 mV | 14.33 | 13.06 | 16.07 | schematic | met |
-| trim_range_negative | min 12 mV | 14.33 | 13.07 | 16.07 | schematic | met |
-| trim_monotonic | min 0 mV | 2.046 | 1.865 | 2.293 | schematic | met |
-| trim_monotonic_through_zero | min 0 mV | 2.04 |  | 2.291 | schematic | met |
-| ramp_rate_error | max 0.2 mV | 0.1235 | 0.142 | 0.105 | schematic | met |
-| hit_recovery | max 0.5 mV | 0.1954 | 0.153 | 0.4521 | schematic | met |
+| trim_range_positive | min 12 mV | 14.3 | 13.04 | 16.03 | schematic | met |
+| trim_range_negative | min 12 mV | 14.3 | 13.05 | 16.02 | schematic | met |
+| trim_monotonic | min 0 mV | 2.038 | 1.863 | 2.288 | schematic | met |
+| trim_monotonic_through_zero | min 0 mV | 2.033 |  | 2.274 | schematic | met |
+| ramp_rate_error | max 0.2 mV | 0.1189 | 0.1342 | 0.0981 | schematic | met |
+| hit_recovery | max 0.5 mV | 0.1632 | 0.1433 | 0.2083 | schematic | met |
+| filter_tau | min 0.3 and max 3 ms | 0.7784 | 0.8172 | 0.6927 | schematic | met |
+| iref_headroom | min 0 mV | 548 | 239.6 | 878 | schematic | met |
+| chatter_double_edges | max 0 | 0 |  |  | schematic | met |
 
-The same run printed these figures, which are held to no limit of the specification:
+The drawn core alone (signoff/stab_core.toml) passed DRC in the kit's KLayout deck and Magic's full rules, matched
+LVS, and gave core.tpd_ns of 326.9 ns (tt), 370.3 ns (ss_cold) and 285.7 ns (ff_hot) on its extraction against
+the 500 ns of core_delay, with its planted n-well fault caught by LVS, in the same run. The same
+sign-off run printed these figures, which are held to no limit of the specification:
 
 | figure | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| highest trip point over the four levels at thr_mv = 10 and 50 (level, mV) | 11.19, 50.71 | 10.90, 48.84 | 11.43, 51.70 |
-| awake current VDDA / VDDD at thr_mv = 50 (chain, uA) | 3.60 / 0.028 | 2.98 / 0.012 | 4.54 / 0.105 |
-| power-down current VDDA / VDDD (chain, nA) | 0.17 / 0.34 | 0.13 / 0.24 | 0.31 / 1.54 |
-| active power at thr_mv = 50 (chain, uW) | 6.97 | 5.20 | 9.76 |
-| I_MAIN within 1 % after release at IREF = 50 nA (startup, us) | 2.19 | 2.91 | 1.61 |
-| VDDA - V(T_THR) at the trip, 0.5 V level, thr_mv = 50, code +7 (level, mV) | 790 | 490 | 1112 |
-| VDDA - V(S_SIG) at IN = 0.7 V, same case (level, mV) | 656 | 353 | 984 |
-| trip span from code -7 to +7 at thr_mv = 50 (trim, mV) | 28.7 | 26.1 | 32.1 |
-| threshold offset sigma, 30 samples, thr_mv = 10 (offset, mV) | 1.99 | | |
+| power-down current VDDA / VDDD (chain, nA) | 0.014 / 0.092 | 0.003 / 0.024 | 0.144 / 1.258 |
+| active power at thr_mv = 50 (chain, uW) | 7.36 | 5.55 | 10.28 |
+| I_MAIN within 0.5 % after release at thr_mv = 10, FS opening at 12.75 us (chain, us) | 5.48 | 6.36 | 4.60 |
+| VDDA current with CMP low less with CMP high (delay, nA) | 1.86 | 2.87 | 2.00 |
+
+The noise and shift benches have no row, so the sign-off run does not run them. `signoff sim` gave an
+input-referred noise of 215 uV rms at tt with the extracted core and 234, 235 and 243 uV at tt, ss_cold and ff_hot
+on the schematic core (noise bench), and a baseline shift of 0.521, 0.485 and 0.572 mV for 50 mV, 2 us hits at
+10 kHz (shift bench, filter alone), below the linear 1.0 mV (doc/failures.rst).
 
 ## Ports
 
@@ -112,8 +120,9 @@ At a 10 mV threshold the trim codes below -5 with TRIM_NEG give a negative thres
 
 ## Use
 
-The project needs `signoff`, the sign-off command installed on the design machine, besides yosys, ngspice and
-python3 with numpy, scipy and pytest. Only a run whose last line is SIGNOFF PASS is signed off.
+The project needs `signoff`, the sign-off command installed on the design machine, besides yosys, ngspice, Magic,
+Netgen, KLayout and python3 with numpy, scipy, pytest and the klayout module. Only a run whose last line is SIGNOFF
+PASS is signed off.
 
 On a fresh machine, the chain at the typical corner, printing its figures:
 
@@ -123,13 +132,16 @@ and the tests:
 
     make test
 
-`make sim-BENCH CORNER=ss_cold` runs one bench (chain, delay, level, offset, trim, startup) at one corner
-(`ARGS="--at NAME=VALUE"` sets a deck parameter, such as the review cases a_open and clk_in_pd of the chain),
-`make signoff` the whole sign-off, and `make ci` the continuous-integration script. Open items stand in
-signoff/pending; design failures and their fixes are kept in doc/failures.rst and the review of the plan in
-doc/design_review.rst.
+`make layout` draws the core into build/gds/stab_core.gds, and every bench then simulates its extraction.
+`make sim-BENCH CORNER=ss_cold` runs one bench (chain, delay, level, offset, trim, startup, filter, shift) at one
+corner (`ARGS="--at NAME=VALUE"` sets a deck parameter, such as the review cases a_open and clk_in_pd of the chain),
+`make signoff` the whole sign-off of signoff/stab.toml and signoff/stab_core.toml, `make crossings` the blocks'
+shortest benches at the crossings of the ranges, `make mismatch` the fixed-seed mismatch of the start-up and the
+chain, and `make ci` the continuous-integration script. The last two run outside CI, and their results are kept in
+doc/corners.rst. Open items stand in signoff/pending. Design failures and their fixes are kept in
+doc/failures.rst, and the reviews of the plan and of the circuits in doc/design_review.rst.
 
-The continuous-integration script took 390 s on 8 cores in a fresh clone on 2026-12-24, 374 s of it in the
-sign-off's spec check.
-The longest single simulation is the chain, about 3.5 minutes for one corner and threshold on one thread; the trim
-sweep (15 ramps) takes about 2 minutes a corner.
+The continuous-integration script took 1066 s on 8 cores in a fresh clone with an empty HOME on 2026-12-24,
+1056 s of it in the two sign-off runs.
+The longest single simulation is the chain, about 4 minutes for one corner and threshold on one thread, and the
+trim sweep (15 ramps) takes about 3 minutes a corner.
