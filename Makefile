@@ -46,6 +46,17 @@ mismatch: seq layout
 	signoff sim signoff/stab.toml chain --corner ff_hot --samples 5 --out build/mismatch/chain_ff_hot
 	signoff sim signoff/stab.toml chain --corner ss_cold --samples 3 --out build/mismatch/chain_ss_cold
 
+# the sequencer: its ORFS flow (slow and fast corners, about 100 s), its reset test and its logic bench
+.PHONY: flow reset logic
+flow:
+	bash flow/run.sh build/flow
+
+reset: seq
+	$(PYTHON) -m stab.reset --dir build/reset
+
+logic: seq
+	$(PYTHON) -m stab.logic --dir build/logic
+
 ci:
 	bash .ci/run
 
