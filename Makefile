@@ -46,6 +46,30 @@ mismatch: seq layout
 	signoff sim signoff/stab.toml chain --corner ff_hot --samples 5 --out build/mismatch/chain_ff_hot
 	signoff sim signoff/stab.toml chain --corner ss_cold --samples 3 --out build/mismatch/chain_ss_cold
 
+# long records on the model at each corner, and the datasheet curves, outside CI
+.PHONY: records curves fs-opening
+MODEL_PARAMS := build/model/spec/model
+
+$(MODEL_PARAMS)/tt/params.txt: | seq layout
+	signoff sim signoff/stab.toml model --corner tt,ss_cold,ff_hot --out build/model
+
+records: $(MODEL_PARAMS)/tt/params.txt
+	$(PYTHON) -m stab.records --params $(MODEL_PARAMS) --out build/records
+
+# a 200 mV hit peaking as fast-settle opens, on the model at each corner
+fs-opening: $(MODEL_PARAMS)/tt/params.txt
+	$(PYTHON) -m stab.opening --params $(MODEL_PARAMS) --out build/opening
+
+build/curves/trim/spec/trim/tt/run.log: | seq layout
+	signoff sim signoff/stab.toml trim --corner tt --out build/curves/trim
+
+build/curves/chain/spec/chain/tt_thr_mv_50/chain.dat: | seq layout
+	signoff sim signoff/stab.toml chain --corner tt --out build/curves/chain
+
+curves: build/curves/trim/spec/trim/tt/run.log build/curves/chain/spec/chain/tt_thr_mv_50/chain.dat
+	$(PYTHON) scripts/curves.py --records build/records --trim build/curves/trim/spec/trim \
+		--chain build/curves/chain/spec/chain/tt_thr_mv_50 --doc doc
+
 # the sequencer: its ORFS flow (slow and fast corners, about 100 s), its reset test and its logic bench
 .PHONY: flow reset logic
 flow:

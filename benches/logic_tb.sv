@@ -1,8 +1,5 @@
 `timescale 1ns/1ps
-// Self-checking logic bench of the wake-up sequencer inside the macro's real-number model (stab_model).
-// The counts below are the specification's (2 synchronising flip-flops, 24 fast-settle and 4 settle cycles of
-// a 2 MHz CLK), never read from the RTL, so a changed count in rtl/stab_seq.sv fails here.
-// Each failed check prints "FAIL ..." and counts; the end prints "checks = N", "wakeups = N" and "failures = N".
+// The counts are written here rather than read from the RTL, so a changed count in rtl/stab_seq.sv fails.
 module logic_tb;
   localparam real PERIOD = 500.0;           // ns, 2 MHz
   localparam real HALF = PERIOD / 2;

@@ -1,9 +1,5 @@
 `timescale 1ns/1ps
-// Reset test of stab_seq (RTL or the synthesised netlist, whichever is compiled with it).
-// From an all-unknown start (PD, CLK and CMP at x, every register x), PD rises from x to 1 as it does while the
-// supplies rise. Every output must then be known (0 or 1, never x or z) at each check while PD stays high: with
-// CLK and CMP still unknown, with both low, and with both toggling. Prints one line per output that was ever
-// unknown, and "unknown_outputs = N" (outputs, not checks) and "checks = N" at the end.
+// PD rises from x to 1 from an all-unknown start, as it does while the supplies rise.
 module seq_reset_tb;
   logic clk, pd, cmp;
   wire  pd_a, fs, ready, hit;

@@ -288,3 +288,24 @@ No operating point in power-down at ss_cold
    power-down, held only by junction leakage, and removing the buffer from a copy of the deck let the DC solution
    converge. Fix: XMPT pulls the tail to ground while PDA is high. The level, delay and startup benches at ss_cold
    then found DC operating points (``signoff sim signoff/stab.toml delay level startup --corner ss_cold``).
+
+Real-number model
+-----------------
+
+String case statement ignored in Icarus
+   The first model read its parameter file without an error and kept its typical defaults, so the trim sweep at tt
+   gave steps of exactly 2.000 mV and a model-minus-transistor error of 0.78 mV for the wrong reason. Cause: Icarus
+   13 compiles a ``case`` on a string variable but compares the operands with mismatched widths at run time, and
+   only prints a VVP ERROR line to standard error, which the model bench did not read. Fix: the loader uses an
+   ``if`` chain, stops on an unknown name or an index out of range, and stab.model fails on any ERROR or FATAL in
+   either output stream.
+
+Hits acted a step before they came
+   With the parameters loaded, the model gave a 10 kHz baseline shift of 1.09 mV at tt against 0.52 mV on the
+   transistors (shift bench), and one 50 mV, 2 us hit moved BASE by 110 uV against 61 uV on the transistors
+   (filter with its bias, hand deck at tt). Cause: the analog loop woke on the edge of IN and integrated the whole
+   step that had just ended, up to 1 us at rest, with the new input, so each hit started early by up to a
+   microsecond. A second, smaller part came from the undisturbed level, which was taken 290 us after the opening
+   while the switch's pedestal on X was still decaying. Fix: each step integrates the ended interval with the
+   inputs that held over it and only then takes the new ones, and the hit train starts 6 ms after fast-settle
+   opens. One hit then moved BASE by 69 uV and the 10 kHz shift read 0.60 mV at tt (model bench, tt).

@@ -1,8 +1,5 @@
 #!/usr/bin/env bash
-# The stock OpenROAD-flow-scripts on rtl/stab_seq.sv (sky130hd, 2 MHz), then its own reports read back:
-# routed DRC plus antenna violations, and setup and hold slack with one corner loaded at a time.
-# Run from the project's root. The run folder is $SIGNOFF_DIR under signoff, else $1, else build/flow.
-# Prints flow figures as "name = number"; exits non-zero when a step fails or a report is missing.
+# run from the project's root; the run folder is $SIGNOFF_DIR under signoff, else $1, else build/flow
 set -euo pipefail
 ROOT=$(pwd)
 OUT=${SIGNOFF_DIR:-${1:-build/flow}}

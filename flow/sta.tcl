@@ -1,6 +1,4 @@
-# Sign-off timing of the routed stab_seq at one corner: OpenSTA with one Liberty loaded, the flow's
-# extracted parasitics, the committed SDC (5 % derate) and the propagated tree.
-# env: STA_LIB (Liberty), STA_RESULTS (the flow's results folder), STA_SDC, STA_CORNER (name for the report)
+# one corner's Liberty alone, so a generated latency never mixes corners
 read_liberty $::env(STA_LIB)
 read_verilog $::env(STA_RESULTS)/6_final.v
 link_design stab_seq

@@ -1,10 +1,4 @@
-"""Figures of the stab_seq flow, read from OpenROAD-flow-scripts' own reports and from OpenSTA.
-
-violations: routed DRC violations (the detailed router's last count, and the entries of its report) plus nets
-with antenna violations (check_antennas after routing). Slack: the worst setup and hold slack at the slow and the
-fast corner, each from an OpenSTA session with that corner's Liberty alone (flow/sta.tcl).
-Every number must be found: a missing report or line raises ValueError or OSError.
-"""
+"""Violations and slack of the stab_seq flow, read from its own reports and from OpenSTA."""
 
 import argparse
 import math

@@ -1,8 +1,4 @@
-"""Self-checking logic bench of the sequencer inside the real-number model (benches/logic_tb.sv) in Icarus.
-
-Runs the bench around stab_model twice: with the RTL of stab_seq and with its synthesised netlist on the kit's
-cell models. Figure failures: failed checks of both runs added up.
-"""
+"""The sequencer's logic bench around the model, on the RTL and on the synthesised netlist."""
 
 import argparse
 import os

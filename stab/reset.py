@@ -1,8 +1,4 @@
-"""Reset test of stab_seq in Icarus, on the RTL and on the synthesised netlist with the kit's cell models.
-
-From an all-unknown start PD rises; every output (pd_a, fs, ready, hit) must then be known at each check.
-Figure unknown_outputs: outputs ever unknown, summed over the RTL and the netlist (so one fails the row).
-"""
+"""Reset test of stab_seq in Icarus, on the RTL and on the synthesised netlist."""
 
 import argparse
 import os

@@ -1,5 +1,4 @@
-# ORFS configuration of the wake-up sequencer stab_seq (sky130hd), run by flow/run.sh.
-# FLOW_ROOT is the project's root, set by flow/run.sh.
+# FLOW_ROOT is the project's root, set by flow/run.sh
 export DESIGN_NAME     = stab_seq
 export DESIGN_NICKNAME = stab_seq
 export PLATFORM        = sky130hd

@@ -1,4 +1,3 @@
-# stab_seq: 2 MHz sequencer clock, ports budgeted at 20 % of the period.
 current_design stab_seq
 
 set clk_period 500.0

@@ -1,5 +1,4 @@
-# After the clock tree: read the constraints again against the built tree, then repair setup and hold
-# at both corners (the stock CTS repair is skipped, SKIP_CTS_REPAIR_TIMING = 1).
+# The stock repair after the tree is skipped, so the constraints are read again against the built tree here.
 set ::clock_tree_built 1
 read_sdc $::env(STAB_SDC)
 set_propagated_clock [all_clocks]
