@@ -45,7 +45,8 @@ module trim_sweep;
       vin = start;
       #1000;
       cross_mv = 1e9;
-      t_top = SPAN / RATE * 1e9;
+      // the ramp goes on past the bench's span, so that a trip point far from its nominal place is still found
+      t_top = 3.0 * SPAN / RATE * 1e9;
       for (real t = 0; t <= t_top; t += 10.0) begin
         vin = start + RATE * t * 1e-9;
         #10;

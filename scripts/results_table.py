@@ -9,6 +9,10 @@ from pathlib import Path
 
 CORNERS = ["tt", "ss_cold", "ff_hot"]
 
+# command benches whose figures come from no transistor netlist
+SOURCES = {"model": "model", "logic": "RTL and gate netlist", "reset": "RTL and gate netlist",
+           "flow": "routed layout"}
+
 
 def rows_of(config):
     text = tomllib.loads(Path(config).read_text())
@@ -56,6 +60,8 @@ def table(rows, records):
             else:
                 cells.append("")
         source = ", ".join(sorted(netlists.get(row["name"], []))) or "not built yet"
+        if found and row["figure"].split(".")[0] in SOURCES:
+            source = SOURCES[row["figure"].split(".")[0]]
         every = [worst(row, values) for values in found.values()]
         # mismatch samples are drawn at the typical corner only
         expected = row.get("corners", ["tt"] if row.get("samples") else CORNERS)

@@ -7,8 +7,8 @@ sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "scripts"))
 
 from results_table import table, worst  # noqa: E402
 
-MAX_ROW = {"name": "delay", "max": 500, "unit": "ns"}
-MIN_ROW = {"name": "range", "min": 12, "unit": "mV"}
+MAX_ROW = {"name": "delay", "figure": "delay.tpd_ns", "max": 500, "unit": "ns"}
+MIN_ROW = {"name": "range", "figure": "trim.range_pos_mv", "min": 12, "unit": "mV"}
 
 
 @pytest.mark.parametrize("values", [[250.0, 300.0], [300.0, 250.0]])
@@ -33,7 +33,8 @@ def test_table_places_values_by_corner_and_judges_them():
                {"row": "delay", "where": "ff_hot", "value": "510", "netlist": "schematic"},
                {"row": "range", "where": "ss_cold thr_mv=50", "value": "13.1", "netlist": "schematic"}]
     one_corner = dict(MIN_ROW, corners=["ss_cold"])
-    text = table([MAX_ROW, one_corner, {"name": "model", "max": 1}], records).splitlines()
+    text = table([MAX_ROW, one_corner, {"name": "model", "figure": "model.threshold_error_mv", "max": 1}],
+                 records).splitlines()
     assert text[2] == "| delay | max 500 ns | 250 | 300 | 510 | schematic | missed |"
     assert text[3] == "| range | min 12 mV |  | 13.1 |  | schematic | met |"
     assert text[4] == "| model | max 1 |  |  |  | not built yet | open |"
@@ -47,3 +48,13 @@ def test_a_corner_without_a_value_is_not_met():
 def test_unknown_corner_fails():
     with pytest.raises(ValueError):
         table([MAX_ROW], [{"row": "delay", "where": "nokit_corner", "value": "1"}])
+
+
+def test_model_and_logic_rows_name_their_source():
+    records = [{"row": "agree", "where": "tt", "value": "0.3", "netlist": "schematic"},
+               {"row": "slack", "where": "tt", "value": "0.1", "netlist": "configured"}]
+    rows = [{"name": "agree", "figure": "model.threshold_error_mv", "max": 1, "corners": ["tt"]},
+            {"name": "slack", "figure": "flow.hold_slack_fast_ns", "min": 0, "corners": ["tt"]}]
+    text = table(rows, records).splitlines()
+    assert text[2] == "| agree | max 1 | 0.3 |  |  | model | met |"
+    assert text[3] == "| slack | min 0 | 0.1 |  |  | routed layout | met |"
