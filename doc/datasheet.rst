@@ -154,3 +154,258 @@ Operating conditions
      - 2
      -
      - MHz
+
+Electrical characteristics
+--------------------------
+
+Every figure below comes from one whole sign-off run (``signoff run signoff/stab.toml`` and
+``signoff run signoff/stab_core.toml``, commit 0915b08, 2026-12-24), unless its line names another run. The corners
+are tt (1.8 V, 27 C), ss_cold (1.62 V, 0 C, high R and C) and ff_hot (1.98 V, 70 C, low R and C), with VDDD equal
+to VDDA. "Extracted" means the drawn core was simulated from its capacitance extraction with the other blocks
+from their SPICE netlists, "schematic" that no drawn block was in the bench, "model" that the figure comes from the real-number model built from block runs at the
+same corner. Where a row runs at both thresholds (10 and 50 mV), the value is the worse of the two.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 12 10 10 10 18
+
+   * - Parameter
+     - Limit
+     - tt
+     - ss_cold
+     - ff_hot
+     - Source
+   * - Active power, VDDA + VDDD + IREF, thr 50 mV (uW)
+     - 16
+     - 7.36
+     - 5.55
+     - 10.28
+     - chain, extracted
+   * - Power-down current, VDDA + VDDD (nA)
+     - 50 at ff_hot
+     -
+     -
+     - 1.40
+     - chain, extracted
+   * - Wake-up, PD release to threshold within 1 mV and READY (us)
+     - 20
+     - 14.75
+     - 14.75
+     - 14.75
+     - chain, extracted
+   * - Propagation delay, 10 mV overdrive (ns)
+     - 500
+     - 331.5
+     - 375.7
+     - 290.3
+     - delay, extracted
+   * - Threshold spread over a 0.2 to 0.5 V level (mV)
+     - 2
+     - 0.20
+     - 0.27
+     - 0.20
+     - level, extracted
+   * - Threshold offset before trim, sigma of 30 samples (mV)
+     - 4
+     - 3.10
+     -
+     -
+     - offset, extracted
+   * - Largest trim step over the nominal 2 mV
+     - 1.4
+     - 1.02
+     - 0.93
+     - 1.15
+     - trim, extracted
+   * - Trim range, code +7 and code -7 from code 0 (mV)
+     - 12
+     - 14.3
+     - 13.0
+     - 16.0
+     - trim, extracted
+   * - Missed plus false hits over the pulse train
+     - 0
+     - 0
+     - 0
+     - 0
+     - chain, extracted
+   * - Bias start-up from PD release and from a supply ramp (us)
+     - 5
+     - 3.53
+     - 3.98
+     - 3.03
+     - startup, extracted
+   * - Baseline filter time constant, IN at 0.2 and 0.5 V (ms)
+     - 0.3 to 3
+     - 0.78
+     - 0.82
+     - 0.69
+     - filter, schematic
+   * - Move of BASE 19 us after one 200 mV hit (mV)
+     - 0.5
+     - 0.16
+     - 0.14
+     - 0.21
+     - chain, extracted
+   * - Trip point moved by halving the ramp rate (mV)
+     - 0.2
+     - 0.12
+     - 0.13
+     - 0.10
+     - level, extracted
+   * - IREF source headroom at 300 nA, code +7 (mV)
+     - above 0
+     - 548
+     - 240
+     - 878
+     - headroom, extracted
+   * - Baseline shift, 50 mV 2 us hits at 10 kHz (mV)
+     - 0.7 to 1.3 (stretch)
+     - 0.60
+     - 0.57
+     - 0.64
+     - model
+   * - Model minus transistor effective threshold, codes -7 to +7 (mV)
+     - 1
+     - 0.29
+     -
+     -
+     - model bench
+   * - Input-referred noise, 1 kHz to 100 MHz (uV rms)
+     -
+     - 215
+     - 216
+     - 222
+     - noise, extracted, .noise estimate
+
+The drawn core alone (signoff/stab_core.toml) has no DRC violation in the kit's KLayout deck and in Magic's full
+rules, matches LVS, and gives a delay of 326.9, 370.3 and 285.7 ns at tt, ss_cold and ff_hot on its extraction
+(core bench, limit 500 ns).
+
+The baseline-shift stretch goal (1.0 mV within 30 %) is not met. The pseudo-resistor saturates during a hit, so it
+draws less charge than a linear resistor would. On the transistors the same hits give 0.52, 0.49 and 0.57 mV
+(shift bench, filter alone, ``signoff sim``), so the model reads about 15 % high.
+
+Threshold and trim
+------------------
+
+.. image:: trip_trim.png
+
+The trip point above BASE steps by 2.04 mV a code at tt and thr_mv = 50, and by 1.87 mV (ss_cold) to 2.29 mV
+(ff_hot), because the trim unit current follows the bias while R_T follows its own corner. The curve is the trim
+bench at tt (``signoff sim signoff/stab.toml trim --corner tt``, extracted core). With IREF made across a
+resistor laid like R_T, the code-0 threshold itself follows the IREF source's voltage at every corner.
+
+Delay against overdrive
+-----------------------
+
+.. image:: delay_overdrive.png
+
+The delay from a step of IN (20 ns edge) to CMP crossing VDDA / 2, from the rest to the trip point plus the
+overdrive, is a block run of the model bench at each corner (comparator with its followers and the threshold
+currents, extracted core). It falls from about 600 ns at 2 mV to 130 ns at 100 mV at tt. The model fits it as a
+fixed delay of 92 ns and a first-order front end of 198 ns limited at 23 mV (tt).
+
+Wake-up
+-------
+
+.. image:: wakeup.png
+
+The sequencer synchronises the release of PD with two flip-flops, holds the fast-settle switch closed for 24
+cycles (12 us) while the bias and the reference mirror start, opens it for 4 settle cycles (2 us) and then sets
+READY, which unmasks HIT. The threshold is within 1 mV of its final value before READY at every corner, so the
+wake-up time is set by READY at 14.75 us from the release of PD. The bias settles within 2 % in 3.0 to 4.0 us
+and I_MAIN within 0.5 % in 4.6 to 6.4 us, against the opening of the switch at 12.75 us. After READY the
+sequencer's clock is gated off, and raising PD at any time drops READY, HIT and FS and powers the analog chain down
+at once. The curve is the chain at tt and thr_mv = 50 (``signoff sim signoff/stab.toml chain --corner tt``).
+
+Noise
+-----
+
+ngspice's devices are silent in transient, so the input-referred noise is an estimate from a small-signal .noise
+analysis of the analog chain at rest, with stage 1 balanced at its trip point, integrated from 1 kHz to 100 MHz at
+the stage 1 output and referred to IN by the gain at 100 kHz. It reads 215 to 222 uV rms over the three corners
+with the extracted core (noise bench, run by the model bench at each corner). Twenty marginal pulses at tt with
+seeded noise of that size at IN gave no double CMP edge (chatter bench), so the comparator has no hysteresis.
+
+Hit at the fast-settle opening
+------------------------------
+
+The wake-up figures assume IN at rest while the fast-settle switch opens. A hit on IN at that moment is sampled
+onto BASE, and the pseudo-resistor then brings BASE back only at its slew rate. A 200 mV hit peaking at the
+opening leaves BASE about 199 mV high, and BASE returns within 1 mV of IN 6.2 ms (tt), 6.9 ms (ss_cold) and
+5.1 ms (ff_hot) after the release of PD (``make fs-opening``, model). Until then the threshold is raised by BASE's
+excess, so hits are missed. At a hit rate of 10 kHz a pulse, about 7 us long from its start until it is back within
+1 mV of the level, lies on IN at the opening in about 7 % of wake-ups (10 kHz times 7 us), and a smaller or
+earlier pulse leaves less on BASE. No detection of this case is built, and it stands on the open list. A
+mitigation that samples IN only on clocks where the comparator is low was tried in a copy of the design and still
+let a pulse that starts within about 200 ns of a sampling edge onto BASE (doc/failures.rst), so it is not in the
+macro.
+
+Model
+-----
+
+The real-number model (model/stab_model.sv, Icarus) is built from block runs at each corner by the model bench
+(``python3 -m stab.model`` under signoff). The block runs give the current of one pseudo-resistor device against
+V(drain) - V(X) from -200 to +200 mV at three levels, X's and BASE's capacitance, the fast-settle switch's
+resistance and the charge it leaves at opening, I_MAIN, each trim bit's current on either side, R_T and R_S, the
+comparator's offset and its delay against overdrive, the input-referred noise and the wake-up of I_MAIN. The
+threshold is composed from them and never fitted to the chain's trip points.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Parameter
+     - tt
+     - ss_cold
+     - ff_hot
+   * - I_MAIN at thr_mv = 50 (nA)
+     - 249.8
+     - 224.4
+     - 283.3
+   * - Trim unit current (nA)
+     - 10.16
+     - 8.37
+     - 12.83
+   * - R_T (kOhm)
+     - 199.9
+     - 221.2
+     - 177.3
+   * - Comparator offset, followers included (mV)
+     - 0.60
+     - 0.62
+     - 0.66
+   * - Comparator front-end time constant (ns)
+     - 198
+     - 240
+     - 160
+   * - Filter time constant at rest, 0.35 V (ms)
+     - 0.87
+     - 0.93
+     - 0.75
+
+Long records on the model (baseline shift against hit rate, detection over Poisson trains of random heights) are
+kept in doc/records.rst.
+
+.. image:: shift_rate.png
+
+Layout
+------
+
+.. image:: stab_core_layout.png
+
+The drawn core (layout/stab_core.py) is 79.5 x 113 um. The follower pair, the follower current sources, the stage 1
+pair and R_T with R_S are each laid in common-centroid form with dummies at the ends, and each follower unit sits in
+an n-well tied to its own source. The filter capacitor, the bias, the threshold currents and the sequencer are not
+drawn yet, so the macro's area and its placement are not given here.
+
+Sequencer
+---------
+
+stab_seq (rtl/stab_seq.sv) has seven flip-flops and one sky130_fd_sc_hd__dlclkp clock gate. Its self-checking
+Icarus testbench around the model (logic bench) reports no failure on the RTL and on the synthesised netlist, the
+reset test finds no unknown output after PD on either, and the stock OpenROAD flow routes it on sky130hd at 2 MHz
+with no DRC or antenna violation (flow/run.sh). Its worst slacks with a 5 % derate are 298.6 ns setup and 0.57 ns
+hold at the slow corner, and 299.3 ns setup and 0.10 ns hold at the fast corner. The chain simulates the netlist
+from the project's own synthesis (syn/stab_seq.tcl). The routed block adds the flow's clock and hold buffers, which
+that netlist does not have.

@@ -90,7 +90,12 @@ Second review
        sequencer state and a comparator mode that are not built.
      - The chain with a 200 mV pulse peaking as FS opens (``make sim-chain ARGS="--at a_open=0.2"``, tt): BASE
        rested 195 mV above IN, wake_us read 30 us and three hits were missed at each threshold, so the case holds.
-       Open on the pending list as fs_opening_hit.
+       Open on the pending list as fs_opening_hit. On the model (``make fs-opening``), a 200 mV hit peaking at the
+       opening leaves BASE 199 mV high, and BASE is back within 1 mV of IN 6.2 ms (tt), 6.9 ms (ss_cold) and 5.1 ms
+       (ff_hot) after the release of PD. The datasheet states the case with its chance of about 7 % at 10 kHz.
+       The planned mitigation (steering I_MAIN past R_T and sampling IN on clocks where CMP is low) was built in a
+       copy and left a pulse that starts within one comparator delay (about 200 ns) of a sampling edge on BASE,
+       113 mV high at tt. Three attempts are recorded in doc/failures.rst, and none is in the product.
    * - S2
      - If VDDD rises with PD low, the registers start in any state and the sequencer can hold READY high with the
        bias off.
@@ -209,7 +214,8 @@ drawn and extracted in every bench.
      - serious
      - The NMOS pair of C3. X now stays about 20 mV above BASE during a positive hit and is not pumped.
      - Shift bench (50 mV, 2 us hits at 10 kHz) at every corner: 0.521 mV (tt), 0.485 mV (ss_cold), 0.572 mV (ff_hot), ``signoff sim``. It lies below the linear 1.0 mV, see F2
-       above.
+       above. The model, which keeps X's charge, gives 0.599, 0.572 and 0.645 mV for the same hits (model bench,
+       sign-off run of 2026-12-24), about 15 % above the transistors.
    * - C5
      - X floated up to about 1 V while FS was closed.
      - minor

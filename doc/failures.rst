@@ -309,3 +309,33 @@ Hits acted a step before they came
    while the switch's pedestal on X was still decaying. Fix: each step integrates the ended interval with the
    inputs that held over it and only then takes the new ones, and the hit train starts 6 ms after fast-settle
    opens. One hit then moved BASE by 69 uV and the 10 kHz shift read 0.60 mV at tt (model bench, tt).
+
+Hit at the fast-settle opening
+------------------------------
+
+The three attempts below were built in a copy of the project and run in the chain with a 200 mV CR-RC pulse on
+IN at thr_mv = 10, tt (``signoff sim signoff/stab.toml chain --corner tt --at a_open=0.2`` with the pulse start
+moved by t_open). None is in the product. The case stays open with the datasheet's statement of it.
+
+Attempt 1, the planned steering and sampling
+   For the last 4 us of fast-settle I_MAIN was steered past R_T and two extra unit pairs set a threshold of about
+   4 mV, and FS was closed for the high phase of CLK after every edge at which CMP was low (a second clock gate
+   latching the inverted CMP). With the pulse starting 0.25 us before an edge, BASE stayed within 0.16 mV of IN and
+   the normal chain kept its figures (wake_us 14.75 us, errors 0, trim step ratio 1.02). With the pulse starting
+   50 ns before the last sampling edge or one in the middle of the window, BASE was left 113 mV high, wake_us read
+   30 us and two hits were missed. Cause: the comparator needs about 200 ns to turn at a few millivolts of
+   overdrive, so a pulse that starts within that time of an edge still finds CMP low, and the switch, with a time
+   constant of about 20 ns, copies most of the pulse onto BASE. The pulse then blocks every later closure, and a
+   200 mV pulse outlasts the 4 us window. Each edge of the window is exposed for 0.3 to 0.45 us of its 0.5 us
+   cycle, not for the closure's fraction of a cycle.
+
+Attempt 2, CMP also ends the closure
+   The closure was gated by CMP as well as by the latched sample, so a rising CMP opened FS at once. BASE was left
+   about 93 mV high in the same two cases, with wake_us 30 us and two misses. Cause: the closure still cannot end
+   sooner than one comparator delay after the pulse starts.
+
+Attempt 3, a longer window restarted by a hit
+   A 16-cycle window, restarted once when CMP was high at an edge, with two more flip-flops. BASE was left 0.1 mV
+   high and the chain counted no error, but the wake-up took 21.75 to 23.25 us with a hit present, above the 20 us
+   limit, and the steering began 4.75 us after the release, so I_MAIN had less time to settle before it. It changes
+   the plan's schedule, so it was not adopted without a review of the plan.

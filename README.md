@@ -6,7 +6,7 @@ level, and a continuous comparator reports every pulse that rises above it. The 
 PMOS source followers, one on the input and one on the tracked baseline, that carry equal currents at every trim
 code, so their gate-source voltages cancel and drift of the shaper's output level moves the baseline and the
 threshold together. A beta-multiplier bias, a power-down pin and a small sequencer give the macro a guaranteed
-wake-up time, and the whole macro draws 6.97 uW at the typical corner with a 50 mV threshold (sign-off run below).
+wake-up time, and the whole macro draws 7.36 uW at the typical corner with a 50 mV threshold (sign-off run below).
 
 ```
              +-- pseudo-R --+-- BASE --[MFA]-- S_THR --R_T-- T_THR --+
@@ -22,21 +22,24 @@ wake-up time, and the whole macro draws 6.97 uW at the typical corner with a 50 
 | stab_bias | spice/stab_bias.spice | weak-inversion beta multiplier, capacitor-kicked start-up, power-down cut, VDDA rebuffer of PD |
 | stab_filter | spice/stab_filter.spice | anti-series long-channel NMOS pseudo-resistor whose gate a replica loop holds above the common source X, 5 pF MIM C_F, fast-settle switch that also ties X to IN |
 | stab_thr | spice/stab_thr.spice | IREF mirror to I_MAIN and I_BAL, seven steered trim unit pairs, static control rebuffers |
-| stab_core | spice/stab_core.spice, layout/stab_core.py | followers MFS and MFA, R_S and R_T, two-stage comparator with a current-steered output buffer; drawn by layout/stab_core.py (78 x 113 um) and simulated extracted |
+| stab_core | spice/stab_core.spice, layout/stab_core.py | followers MFS and MFA, R_S and R_T, two-stage comparator with a current-steered output buffer; drawn by layout/stab_core.py (79.5 x 113 um) and simulated extracted |
 | stab_seq | rtl/stab_seq.sv | wake-up sequencer, synthesised to sky130_fd_sc_hd by syn/stab_seq.tcl |
 | stab_analog, stab | spice/stab_analog.spice, spice/stab.spice | hierarchy |
+| model | model/stab_model.sv, stab/model.py | real-number model of the macro with the sequencer's RTL, built from block runs at each corner (benches/model) |
+| flow | flow/run.sh, flow/stab_seq | stock OpenROAD-flow-scripts run of stab_seq on sky130hd |
 
 ## Results
 
-The figures below come from one whole sign-off run in a fresh clone on 2026-12-24 (commit 9cc99fd, `bash .ci/run`),
-in which `signoff run signoff/stab.toml` ended in SIGNOFF OPEN and `signoff run signoff/stab_core.toml` in SIGNOFF
-PASS. The core was drawn by layout/stab_core.py and simulated from its extraction (capacitance only) in every bench,
-so powerdown_current, wakeup_time and propagation_delay hold on the extracted core. The other blocks were simulated
+The figures below come from one whole sign-off run on 2026-12-24 (`signoff run signoff/stab.toml`), in which every
+row of the specification and of the project passed and only the baseline-shift stretch row was missed. The core was
+drawn by layout/stab_core.py and simulated from its extraction (capacitance only) in every transistor bench, so
+powerdown_current, wakeup_time and propagation_delay hold on the extracted core. The other blocks were simulated
 from their SPICE netlists with estimated wire loads, and the sequencer from its synthesised sky130_fd_sc_hd
-netlist, which is why signoff's netlist column reads schematic. The table was written by scripts/results_table.py
-from that run's spec/values.csv. Each cell is the worst value at that corner over both thresholds (10 and 50 mV)
-where the row runs at both. The rows after hold_slack_fast are the project's own. Rows marked open are on
-signoff/pending: the model, its logic bench, the reset test and the flow are not built yet.
+netlist, which is why signoff's netlist column reads schematic for the transistor rows. The model rows come from
+the real-number model built from block runs at the same corner, the logic rows from Icarus on the RTL and the
+gate netlist, and the flow rows from the routed sequencer. The table was written by scripts/results_table.py from
+that run's spec/values.csv. Each cell is the worst value at that corner over both thresholds (10 and 50 mV) where
+the row runs at both. The rows after hold_slack_fast are the project's own.
 
 | row | limit | tt | ss_cold | ff_hot | from | status |
 |---|---|---|---|---|---|---|
@@ -51,16 +54,17 @@ signoff/pending: the model, its logic bench, the reset test and the flow are not
 | detect_typical | max 0 | 0 |  |  | schematic | met |
 | detect | max 0 | 0 | 0 | 0 | schematic | met |
 | bias_startup | max 5 us | 3.531 | 3.978 | 3.033 | schematic | met |
-| model_agreement | max 1 mV |  |  |  | not built yet | open |
-| baseline_shift_stretch_low | min 0.7 mV (stretch) |  |  |  | not built yet | open |
-| baseline_shift_stretch_high | max 1.3 mV (stretch) |  |  |  | not built yet | open |
-| logic_bench | max 0 |  |  |  | not built yet | open |
-| logic_reset | max 0 |  |  |  | not built yet | open |
-| flow_violations | max 0 |  |  |  | not built yet | open |
-| setup_slack_slow | min 0 ns |  |  |  | not built yet | open |
-| hold_slack_slow | min 0 ns |  |  |  | not built yet | open |
-| setup_slack_fast | min 0 ns |  |  |  | not built yet | open |
-| hold_slack_fast | min 0 ns |  |  |  | not built yet | open |
+| model_agreement | max 1 mV | 0.2863 |  |  | model | met |
+| baseline_shift_stretch_low | min 0.7 mV (stretch) | 0.5988 | 0.5717 | 0.645 | model | missed |
+| baseline_shift_stretch_high | max 1.3 mV (stretch) | 0.5988 | 0.5717 | 0.645 | model | met |
+| logic_bench | max 0 | 0 |  |  | RTL and gate netlist | met |
+| logic_reset | max 0 | 0 |  |  | RTL and gate netlist | met |
+| flow_violations | max 0 | 0 |  |  | routed layout | met |
+| setup_slack_slow | min 0 ns | 298.6 |  |  | routed layout | met |
+| hold_slack_slow | min 0 ns | 0.5727 |  |  | routed layout | met |
+| setup_slack_fast | min 0 ns | 299.3 |  |  | routed layout | met |
+| hold_slack_fast | min 0 ns | 0.1046 |  |  | routed layout | met |
+| model_trim_step | max 1.4 | 1.016 | 0.9274 | 1.139 | model | met |
 | trim_range_positive | min 12 mV | 14.3 | 13.04 | 16.03 | schematic | met |
 | trim_range_negative | min 12 mV | 14.3 | 13.05 | 16.02 | schematic | met |
 | trim_monotonic | min 0 mV | 2.038 | 1.863 | 2.288 | schematic | met |
@@ -83,10 +87,13 @@ sign-off run printed these figures, which are held to no limit of the specificat
 | I_MAIN within 0.5 % after release at thr_mv = 10, FS opening at 12.75 us (chain, us) | 5.48 | 6.36 | 4.60 |
 | VDDA current with CMP low less with CMP high (delay, nA) | 1.86 | 2.87 | 2.00 |
 
-The noise and shift benches have no row, so the sign-off run does not run them. `signoff sim` gave an
-input-referred noise of 215 uV rms at tt with the extracted core and 234, 235 and 243 uV at tt, ss_cold and ff_hot
-on the schematic core (noise bench), and a baseline shift of 0.521, 0.485 and 0.572 mV for 50 mV, 2 us hits at
-10 kHz (shift bench, filter alone), below the linear 1.0 mV (doc/failures.rst).
+The noise bench has no row of its own. The model bench runs it at each corner and printed an input-referred noise
+of 215, 216 and 222 uV rms at tt, ss_cold and ff_hot with the extracted core (a .noise estimate). The shift bench
+has no row, so the sign-off run does not run it. `signoff sim` gave a baseline shift of 0.521, 0.485 and 0.572 mV
+for 50 mV, 2 us hits at 10 kHz on the transistors (shift bench, filter alone), beside 0.599, 0.572 and 0.645 mV on
+the model (model bench), both below the linear 1.0 mV (doc/failures.rst).
+
+The datasheet is doc/datasheet.rst, and the long records on the model are kept in doc/records.rst.
 
 ## Ports
 
@@ -120,8 +127,9 @@ At a 10 mV threshold the trim codes below -5 with TRIM_NEG give a negative thres
 
 ## Use
 
-The project needs `signoff`, the sign-off command installed on the design machine, besides yosys, ngspice, Magic,
-Netgen, KLayout and python3 with numpy, scipy, pytest and the klayout module. Only a run whose last line is SIGNOFF
+The project needs `signoff`, the sign-off command installed on the design machine, besides yosys, ngspice, Icarus
+Verilog, OpenROAD with its OpenSTA and OpenROAD-flow-scripts, Magic, Netgen, KLayout and python3 with numpy, scipy,
+pytest and the klayout module. Only a run whose last line is SIGNOFF
 PASS is signed off.
 
 On a fresh machine, the chain at the typical corner, printing its figures:
@@ -137,8 +145,11 @@ and the tests:
 corner (`ARGS="--at NAME=VALUE"` sets a deck parameter, such as the review cases a_open and clk_in_pd of the chain),
 `make signoff` the whole sign-off of signoff/stab.toml and signoff/stab_core.toml, `make crossings` the blocks'
 shortest benches at the crossings of the ranges, `make mismatch` the fixed-seed mismatch of the start-up and the
-chain, and `make ci` the continuous-integration script. The last two run outside CI, and their results are kept in
-doc/corners.rst. Open items stand in signoff/pending. Design failures and their fixes are kept in
+chain, and `make ci` the continuous-integration script. The crossings and the mismatch run outside CI, and their
+results are kept in doc/corners.rst. `make logic`, `make reset` and `make flow` run the sequencer's logic bench,
+its reset test and its OpenROAD flow. `make records` builds the model's parameter files at the three corners
+(build/model) and runs the long records on the model, whose results are kept in doc/records.rst, `make
+fs-opening` the hit at the fast-settle opening on the model, and `make curves` the datasheet's curves. Open items stand in signoff/pending. Design failures and their fixes are kept in
 doc/failures.rst, and the reviews of the plan and of the circuits in doc/design_review.rst.
 
 The continuous-integration script took 1066 s on 8 cores in a fresh clone with an empty HOME on 2026-12-24,
