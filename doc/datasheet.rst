@@ -158,8 +158,9 @@ Operating conditions
 Electrical characteristics
 --------------------------
 
-Every figure below comes from one whole sign-off run (``signoff run signoff/stab.toml`` and
-``signoff run signoff/stab_core.toml``, commit 0915b08, 2026-12-24), unless its line names another run. The corners
+Every figure below comes from one whole sign-off run, the continuous-integration script (``.ci/run``) in a fresh
+clone of commit 7e61071 on 2026-12-24, which ran ``signoff run`` on signoff/stab.toml and signoff/stab_core.toml
+and ended both in SIGNOFF PASS, unless its line names another run. The corners
 are tt (1.8 V, 27 C), ss_cold (1.62 V, 0 C, high R and C) and ff_hot (1.98 V, 70 C, low R and C), with VDDD equal
 to VDDA. "Extracted" means the drawn core was simulated from its capacitance extraction with the other blocks
 from their SPICE netlists, "schematic" that no drawn block was in the bench, "model" that the figure comes from the real-number model built from block runs at the
@@ -315,7 +316,7 @@ The sequencer synchronises the release of PD with two flip-flops, holds the fast
 cycles (12 us) while the bias and the reference mirror start, opens it for 4 settle cycles (2 us) and then sets
 READY, which unmasks HIT. The threshold is within 1 mV of its final value before READY at every corner, so the
 wake-up time is set by READY at 14.75 us from the release of PD. The bias settles within 2 % in 3.0 to 4.0 us
-and I_MAIN within 0.5 % in 4.6 to 6.4 us, against the opening of the switch at 12.75 us. After READY the
+and I_MAIN within 0.5 % in 2.4 to 6.4 us, against the opening of the switch at 12.75 us. After READY the
 sequencer's clock is gated off, and raising PD at any time drops READY, HIT and FS and powers the analog chain down
 at once. The curve is the chain at tt and thr_mv = 50 (``signoff sim signoff/stab.toml chain --corner tt``).
 

@@ -8,10 +8,17 @@ from pathlib import Path
 FALLBACK = "transient op started"
 
 
+def ngspice_logs(root):
+    """Every run.log, and the log of each deck that a command bench wrote beside it (NAME.log next to NAME.sp)."""
+    for log in sorted(Path(root).rglob("*.log")):
+        if log.name == "run.log" or log.with_suffix(".sp").is_file():
+            yield log
+
+
 def fallbacks(root, skip):
     """Logs under root that hold the fallback note, and the number of logs read."""
     found, read = [], 0
-    for log in sorted(Path(root).rglob("run.log")):
+    for log in ngspice_logs(root):
         if skip & set(log.relative_to(root).parts):
             continue
         read += 1

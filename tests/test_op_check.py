@@ -35,3 +35,19 @@ def test_fault_copies_are_left_out(tmp_path):
 def test_no_log_or_no_folder_fails(tmp_path):
     assert main([str(tmp_path)]) == 1
     assert main([str(tmp_path / "missing")]) == 1
+
+
+def test_command_bench_decks_are_read(tmp_path):
+    write(tmp_path / "delay" / "tt", CLEAN)
+    blocks = tmp_path / "model" / "tt" / "threshold"
+    blocks.mkdir(parents=True)
+    (blocks / "threshold.sp").write_text("* deck\n")
+    (blocks / "threshold.log").write_text(FALLEN)
+    assert main([str(tmp_path)]) == 1
+
+
+def test_logs_of_other_tools_are_left_alone(tmp_path):
+    write(tmp_path / "delay" / "tt", CLEAN)
+    (tmp_path / "model").mkdir()
+    (tmp_path / "model" / "model_trim.log").write_text(FALLEN)
+    assert main([str(tmp_path)]) == 0

@@ -30,8 +30,10 @@ wake-up time, and the whole macro draws 7.36 uW at the typical corner with a 50 
 
 ## Results
 
-The figures below come from one whole sign-off run on 2026-12-24 (`signoff run signoff/stab.toml`), in which every
-row of the specification and of the project passed and only the baseline-shift stretch row was missed. The core was
+The figures below come from one whole sign-off run, `.ci/run` in a fresh clone of commit 7e61071 on 2026-12-24, in
+which `signoff run signoff/stab.toml` and `signoff run signoff/stab_core.toml` both ended in SIGNOFF PASS. Every row
+of the specification and of the project passed, all four planted faults were caught, and only the baseline-shift
+stretch row, which gates nothing, was missed. The core was
 drawn by layout/stab_core.py and simulated from its extraction (capacitance only) in every transistor bench, so
 powerdown_current, wakeup_time and propagation_delay hold on the extracted core. The other blocks were simulated
 from their SPICE netlists with estimated wire loads, and the sequencer from its synthesised sky130_fd_sc_hd
@@ -152,7 +154,7 @@ its reset test and its OpenROAD flow. `make records` builds the model's paramete
 fs-opening` the hit at the fast-settle opening on the model, and `make curves` the datasheet's curves. Open items stand in signoff/pending. Design failures and their fixes are kept in
 doc/failures.rst, and the reviews of the plan and of the circuits in doc/design_review.rst.
 
-The continuous-integration script took 1066 s on 8 cores in a fresh clone with an empty HOME on 2026-12-24,
-1056 s of it in the two sign-off runs.
+The continuous-integration script took 1563 s on 8 cores in a fresh clone with an empty HOME on 2026-12-24,
+1553 s of it in the two sign-off runs (1010 s in the rows of signoff/stab.toml and 519 s in its planted faults).
 The longest single simulation is the chain, about 4 minutes for one corner and threshold on one thread, and the
 trim sweep (15 ramps) takes about 3 minutes a corner.
