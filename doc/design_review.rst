@@ -87,7 +87,7 @@ Second review
        pseudo-resistor takes milliseconds to bring it back while READY unmasks HIT.
      - serious
      - None yet. The suggested fix, testing BASE against IN before READY and closing the switch again, needs a
-       sequencer state and a comparator mode that are not built.
+       sequencer state and a comparator mode, which were tried later and are not in the product (see below).
      - The chain with a 200 mV pulse peaking as FS opens (``make sim-chain ARGS="--at a_open=0.2"``, tt): BASE
        rested 195 mV above IN, wake_us read 30 us and three hits were missed at each threshold, so the case holds.
        Open on the pending list as fs_opening_hit. On the model (``make fs-opening``), a 200 mV hit peaking at the
@@ -103,7 +103,9 @@ Second review
      - The port table states that PD must be high while the supplies rise and until both are in range.
      - An Icarus run of rtl/stab_seq.sv with the kit's cell models, the synchroniser started at 00 and the counter
        at 28 with PD low, by hand and not kept as a test: after 20 us READY was still high with PD_A high and the
-       clock stopped, so the case holds. It is a rule of use; the reset test is not built yet.
+       clock stopped, so the case holds. It is a rule of use. The reset test (reset bench, Icarus) now starts every
+       register unknown and raises PD, and found no unknown output on the RTL or the synthesised netlist (sign-off
+       run of 7e61071).
    * - S3
      - With CLK running in power-down, the clocked flip-flops draw more than the 50 nA limit.
      - serious
@@ -153,7 +155,7 @@ benches on the schematic, run one bench and corner at a time with ``signoff sim`
      - None found. The ideal anti-series pair gives about 0.77 mV, and the charge of X takes the rest. Smaller loop
        devices on X made it worse (see the failure log).
      - Shift bench: 0.521 mV (tt), 0.485 mV (ss_cold), 0.572 mV (ff_hot). The stretch row is judged on the model,
-       which is not built yet.
+       which gives 0.599, 0.572 and 0.645 mV (model bench, sign-off run of 7e61071), so it is missed there too.
    * - F3
      - A -200 mV hit moved BASE by -1.4 to -2.4 mV, because X follows IN down.
      - minor
