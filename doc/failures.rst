@@ -310,6 +310,21 @@ Hits acted a step before they came
    inputs that held over it and only then takes the new ones, and the hit train starts 6 ms after fast-settle
    opens. One hit then moved BASE by 69 uV and the 10 kHz shift read 0.60 mV at tt (model bench, tt).
 
+Planted trim fault not caught on the model at ff_hot
+   With the four-unit trim bit built with six units, the model's trim sweep found no trip point at codes +4 to +7
+   at ff_hot, so the model bench exited with an error, and signoff's faults check reported the fault as not caught
+   because an error is not a failure of the row (first whole sign-off run of this session). Cause: the model's
+   ramp copied the transistor bench's 30 mV span from a start placed by the nominal 2 mV a code, and with six
+   units of 2.27 mV the trip points lay beyond it. Fix: the model's ramp goes on for three spans, which leaves every
+   trip point of the plain design where it was (the 15 codes at tt agreed to the fourth decimal) and gives
+   model_trim_step 3.04 at tt under the fault. The fault was caught at every corner in the next clean-clone run.
+
+Second release of PD woke the model early
+   The model's wake-up waited in an always block, which misses events while it waits, so PD raised and released
+   again within t_wake left the earlier wait running, and awake rose t_wake after the first release instead of the
+   second (found by reading the model). Fix: each release waits in a thread of its own and only the latest may set
+   awake. The logic bench then still counted no failure on the RTL and the netlist.
+
 Hit at the fast-settle opening
 ------------------------------
 

@@ -52,6 +52,7 @@ module stab_analog_model (
   logic awake;
   logic decision;
   int seed;
+  int releases = 0;
 
   localparam real DT_FAST = 10e-9;
   localparam real DT_SLOW = 1e-6;
@@ -229,13 +230,20 @@ module stab_analog_model (
     decision = 0;
   end
 
-  // wake-up of the bias and the reference mirror
+  // Wake-up of the bias and the reference mirror. A waiting always block would miss a second release, so each release waits in a thread of its own and
+  // only the latest one may set awake.
+  task automatic wake_after(input int count);
+    #(t_wake * 1e9);
+    if (count == releases && pd_a === 1'b0) awake = 1;
+  endtask
+
   always @(pd_a) begin
     awake = 0;
-    if (!pd_a) begin
-      #(t_wake * 1e9);
-      if (!pd_a) awake = 1;
-    end
+    releases++;
+    if (pd_a === 1'b0)
+      fork
+        wake_after(releases);
+      join_none
   end
 
   always @(decision) cmp <= #(t_delay * 1e9) decision;

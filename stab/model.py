@@ -42,7 +42,8 @@ def run_deck(bench, folder, header, netlist, name):
     (folder / f"{name}.log").write_text(log)
     if result.returncode != 0:
         raise RuntimeError(f"ngspice stopped with {result.returncode} on {name}")
-    errors = [line for line in log.splitlines() if re.match(r"^\s*error", line, re.IGNORECASE)]
+    # ngspice can print an error behind a progress line with no line break, so the whole line is searched
+    errors = [line for line in log.splitlines() if re.search(r"error|checkvalid", line, re.IGNORECASE)]
     if errors:
         raise RuntimeError(f"{name}: {errors[0]}")
     return log
@@ -100,6 +101,8 @@ def threshold_parameters(folder, log):
     delays = table(folder / "delays.txt")
     if list(delays[:, 0]) != list(OVERDRIVES_MV):
         raise ValueError(f"delays at {list(delays[:, 0])} mV")
+    if np.any(delays[:, 1] <= 0) or np.any(np.diff(delays[:, 1]) >= 0):
+        raise ValueError(f"delays {list(delays[:, 1])} ns do not fall with overdrive")
     fitted, _ = curve_fit(delay_curve, delays[:, 0], delays[:, 1], p0=[20, 100, 200],
                           bounds=([0.1, 0, 1], [trip * 1e3, 2000, 5000]))
     params["clamp"], params["t_delay"], params["tau"] = fitted[0] * 1e-3, fitted[1] * 1e-9, fitted[2] * 1e-9
@@ -113,6 +116,17 @@ def threshold_parameters(folder, log):
         raise ValueError("I_MAIN never left its final value after release")
     params["t_wake"] = time[outside[-1]] - T_RELEASE
     return params, delays
+
+
+def threshold_error(model, transistor):
+    """Largest model-minus-transistor trip point over codes -7 to +7, as its magnitude and with its sign."""
+    codes = list(range(-7, 8))
+    for name, trips in (("model", model), ("transistor", transistor)):
+        if sorted(trips) != codes:
+            raise ValueError(f"the {name} sweep ran codes {sorted(trips)}")
+    errors = [model[code] - transistor[code] for code in codes]
+    worst = max(errors, key=abs)
+    return abs(worst), worst
 
 
 def pair_conductance(folder):
@@ -204,15 +218,12 @@ def main(argv=None):
     }
     if transistor_trim:
         transistor_trips = {run["code"]: run["trip_mv"] for run in runs(logs["trim"], ["trip_mv", "code"])}
-        if sorted(transistor_trips) != list(range(-7, 8)):
-            raise ValueError(f"the transistor sweep ran codes {sorted(transistor_trips)}")
-        errors = [model_trips[code] - transistor_trips[code] for code in range(-7, 8)]
+        figures["threshold_error_mv"], figures["threshold_error_signed_mv"] = threshold_error(model_trips,
+                                                                                             transistor_trips)
         with open(folder / "trips.txt", "w") as stream:
             stream.write("code model_mv transistor_mv\n")
             for code in range(-7, 8):
                 stream.write(f"{code} {model_trips[code]:.4f} {transistor_trips[code]:.4f}\n")
-        figures["threshold_error_mv"] = max(abs(error) for error in errors)
-        figures["threshold_error_signed_mv"] = max(errors, key=abs)
 
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")

@@ -5,10 +5,12 @@ STAB model blocks: one pseudo-resistor device, the pair, X and BASE, and the fas
 .param level=0.35 fs_on=0 fs_after=0 rx=1 rb=1 t_open=2u
 
 Vdda VDDA 0 {vdd}
-Vpd PD 0 0
+Vpd PDS 0 0
+Rpd PDS PD 10k
 Xbias VDDA 0 PD VBP VBN PDA PDAB stab_bias
 
-Vfs FS 0 pwl(0 {fs_on*vdd} {t_open} {fs_on*vdd} {t_open+2n} {fs_after*vdd})
+Vfs FSS 0 pwl(0 {fs_on*vddd} {t_open} {fs_on*vddd} {t_open+2n} {fs_after*vddd})
+Rfs FSS FS 10k
 Vin INS 0 {level}
 Rin INS IN 10k
 Xdut VDDA 0 IN BASE FS PDA PDAB VBP VBN stab_filter

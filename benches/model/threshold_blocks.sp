@@ -97,6 +97,7 @@ foreach overdrive 2 5 10 20 50 100
   alterparam step_mv = $&height
   reset
   tran 2n 8u
+  let t_cmp = 0
   meas tran t_cmp when v(cmp)=v(half) rise=1 td=4u
   let delay_ns = (t_cmp - 4.01u) * 1e9
   echo "$overdrive $&delay_ns" >> delays.txt
