@@ -159,7 +159,7 @@ Electrical characteristics
 --------------------------
 
 Every figure below comes from one whole sign-off run, the continuous-integration script (``.ci/run``) in a fresh
-clone of commit 7e61071 on 2026-12-24, which ran ``signoff run`` on signoff/stab.toml and signoff/stab_core.toml
+clone of commit 1e5d458 on 2026-12-24, which ran ``signoff run`` on signoff/stab.toml and signoff/stab_core.toml
 and ended both in SIGNOFF PASS, unless its line names another run. The corners
 are tt (1.8 V, 27 C), ss_cold (1.62 V, 0 C, high R and C) and ff_hot (1.98 V, 70 C, low R and C), with VDDD equal
 to VDDA. "Extracted" means the drawn core was simulated from its capacitance extraction with the other blocks
@@ -268,7 +268,7 @@ same corner. Where a row runs at both thresholds (10 and 50 mV), the value is th
      - model
    * - Model minus transistor effective threshold, codes -7 to +7 (mV)
      - 1
-     - 0.29
+     - 0.25
      -
      -
      - model bench

@@ -105,7 +105,7 @@ Second review
        at 28 with PD low, by hand and not kept as a test: after 20 us READY was still high with PD_A high and the
        clock stopped, so the case holds. It is a rule of use. The reset test (reset bench, Icarus) now starts every
        register unknown and raises PD, and found no unknown output on the RTL or the synthesised netlist (sign-off
-       run of 7e61071).
+       run of 1e5d458).
    * - S3
      - With CLK running in power-down, the clocked flip-flops draw more than the 50 nA limit.
      - serious
@@ -155,7 +155,7 @@ benches on the schematic, run one bench and corner at a time with ``signoff sim`
      - None found. The ideal anti-series pair gives about 0.77 mV, and the charge of X takes the rest. Smaller loop
        devices on X made it worse (see the failure log).
      - Shift bench: 0.521 mV (tt), 0.485 mV (ss_cold), 0.572 mV (ff_hot). The stretch row is judged on the model,
-       which gives 0.599, 0.572 and 0.645 mV (model bench, sign-off run of 7e61071), so it is missed there too.
+       which gives 0.599, 0.572 and 0.645 mV (model bench, sign-off run of 1e5d458), so it is missed there too.
    * - F3
      - A -200 mV hit moved BASE by -1.4 to -2.4 mV, because X follows IN down.
      - minor

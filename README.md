@@ -30,7 +30,7 @@ wake-up time, and the whole macro draws 7.36 uW at the typical corner with a 50 
 
 ## Results
 
-The figures below come from one whole sign-off run, `.ci/run` in a fresh clone of commit 7e61071 on 2026-12-24, in
+The figures below come from one whole sign-off run, `.ci/run` in a fresh clone of commit 1e5d458 on 2026-12-24, in
 which `signoff run signoff/stab.toml` and `signoff run signoff/stab_core.toml` both ended in SIGNOFF PASS. Every row
 of the specification and of the project passed, all four planted faults were caught, and only the baseline-shift
 stretch row, which gates nothing, was missed. The core was
@@ -56,7 +56,7 @@ the row runs at both. The rows after hold_slack_fast are the project's own.
 | detect_typical | max 0 | 0 |  |  | schematic | met |
 | detect | max 0 | 0 | 0 | 0 | schematic | met |
 | bias_startup | max 5 us | 3.531 | 3.978 | 3.033 | schematic | met |
-| model_agreement | max 1 mV | 0.2863 |  |  | model | met |
+| model_agreement | max 1 mV | 0.2547 |  |  | model | met |
 | baseline_shift_stretch_low | min 0.7 mV (stretch) | 0.5988 | 0.5717 | 0.645 | model | missed |
 | baseline_shift_stretch_high | max 1.3 mV (stretch) | 0.5988 | 0.5717 | 0.645 | model | met |
 | logic_bench | max 0 | 0 |  |  | RTL and gate netlist | met |
@@ -66,7 +66,7 @@ the row runs at both. The rows after hold_slack_fast are the project's own.
 | hold_slack_slow | min 0 ns | 0.5727 |  |  | routed layout | met |
 | setup_slack_fast | min 0 ns | 299.3 |  |  | routed layout | met |
 | hold_slack_fast | min 0 ns | 0.1046 |  |  | routed layout | met |
-| model_trim_step | max 1.4 | 1.016 | 0.9274 | 1.139 | model | met |
+| model_trim_step | max 1.4 | 1.016 | 0.9274 | 1.138 | model | met |
 | trim_range_positive | min 12 mV | 14.3 | 13.04 | 16.03 | schematic | met |
 | trim_range_negative | min 12 mV | 14.3 | 13.05 | 16.02 | schematic | met |
 | trim_monotonic | min 0 mV | 2.038 | 1.863 | 2.288 | schematic | met |
@@ -154,7 +154,7 @@ its reset test and its OpenROAD flow. `make records` builds the model's paramete
 fs-opening` the hit at the fast-settle opening on the model, and `make curves` the datasheet's curves. Open items stand in signoff/pending. Design failures and their fixes are kept in
 doc/failures.rst, and the reviews of the plan and of the circuits in doc/design_review.rst.
 
-The continuous-integration script took 1563 s on 8 cores in a fresh clone with an empty HOME on 2026-12-24,
-1553 s of it in the two sign-off runs (1010 s in the rows of signoff/stab.toml and 519 s in its planted faults).
+The continuous-integration script took 1602 s on 8 cores in a fresh clone with an empty HOME on 2026-12-24,
+1592 s of it in the two sign-off runs (1120 s in the rows of signoff/stab.toml and 456 s in its planted faults).
 The longest single simulation is the chain, about 4 minutes for one corner and threshold on one thread, and the
 trim sweep (15 ramps) takes about 3 minutes a corner.
