@@ -21,10 +21,12 @@ build/seq/stab_seq.v: rtl/stab_seq.sv syn/stab_seq.tcl
 build/seq/stab_seq.spice: build/seq/stab_seq.v scripts/verilog_to_spice.py
 	$(PYTHON) scripts/verilog_to_spice.py $< $(HD)/spice/sky130_fd_sc_hd.spice $@
 
-layout: build/gds/stab_core.gds
+LAYOUTS := $(patsubst layout/%.py,build/gds/%.gds,$(wildcard layout/stab_*.py))
 
-build/gds/stab_core.gds: layout/stab_core.py spice/stab_core.spice
-	$(PYTHON) layout/stab_core.py
+layout: $(LAYOUTS)
+
+build/gds/%.gds: layout/%.py layout/primitives.py spice/%.spice
+	$(PYTHON) layout/$*.py
 
 test: seq
 	$(PYTHON) -m pytest -q tests
@@ -38,7 +40,7 @@ signoff: seq layout
 
 # each block's shortest bench at the crossings of the ranges, outside CI
 crossings: seq layout
-	signoff sim signoff/crossings.toml $(CROSSING_BENCHES) --corner $(CROSSINGS) --out build/crossings
+	signoff sim corners/crossings.toml $(CROSSING_BENCHES) --corner $(CROSSINGS) --out build/crossings
 
 # fixed-seed mismatch of the start-up and the chain, outside CI
 mismatch: seq layout

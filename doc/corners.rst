@@ -2,7 +2,7 @@ Corners, crossings and mismatch
 ===============================
 
 The sign-off corners are tt, ss_cold and ff_hot. Each block's shortest bench was also run once at the crossings
-that the ranges allow, from signoff/crossings.toml (``make crossings``), which CI does not run. Every bench
+that the ranges allow, from corners/crossings.toml (``make crossings``), which CI does not run. Every bench
 simulated the extracted core. Fixed-seed mismatch of the start-up and the chain is run by ``make mismatch``.
 
 Crossings

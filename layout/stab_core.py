@@ -1,32 +1,17 @@
 import os
-import re
 import sys
 
-import klayout.db as db
+from primitives import (LI, LVTN, MET1, MET2, MET3, MET3_LABEL, NPC, NSDM, NWELL, PSDM, RES_PITCH, RES_WIDTH, RPM, STRIP,
+                        TAP_GAP, TAP_WIDTH, PAD, VIA1, VIA2, Drawing, bound, schematic_devices, output_path)
 
-ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
-SCHEMATIC = os.path.join(ROOT, "spice", "stab_core.spice")
-OUTPUT = os.path.join(ROOT, "build", "gds", "stab_core.gds")
-
-NWELL, DIFF, TAP, POLY, LICON, LI, MCON = (64, 20), (65, 20), (65, 44), (66, 20), (66, 44), (67, 20), (67, 44)
-MET1, VIA1, MET2, VIA2, MET3 = (68, 20), (68, 44), (69, 20), (69, 44), (70, 20)
-PSDM, NSDM, LVTN, NPC, RPM, POLYRES = (94, 20), (93, 44), (125, 44), (95, 20), (86, 20), (66, 13)
-MET3_LABEL = (70, 5)
+SCHEMATIC = "stab_core"
 
 PORTS = ["VDDA", "VSS", "IN", "BASE", "T_THR", "S_THR", "T_SIG", "S_SIG", "VBP", "VBN", "PDA", "PDAB", "CMP"]
 
-# devices, um
-CONTACT = 0.17
-CONTACT_PITCH = 0.34
-MCON_PITCH = 0.36
-STRIP = 0.26
-TAP_WIDTH = 0.41
-TAP_GAP = 0.6
+# placement, um
 DEVICE_GAP = 0.8
 GROUP_GAP = 1.2
 WELL_GAP = 1.27
-GATE_CONTACT = 0.25
-PAD = 0.50
 
 # routing, um
 TRACK = 0.28
@@ -35,126 +20,7 @@ SPINE = 0.4
 SPINE_PITCH = 0.8
 MARGIN = 0.6
 
-# poly resistor segments
-RES_WIDTH = 0.69
 RES_LENGTH = 105.0
-RES_HEAD = 2.16
-RES_PITCH = 1.29
-
-
-def grid(value):
-    return int(round(value * 200)) * 5
-
-
-def devices():
-    """{name: (w, l, (drain, gate, source), bulk, model)} of the schematic"""
-    found = {}
-    with open(SCHEMATIC) as netlist:
-        for line in netlist:
-            text = line.split("$")[0]
-            words = text.split()
-            if words and words[0].upper().startswith("X") and len(words) > 5:
-                values = dict(re.findall(r"(\w+)=([\d.]+)", text))
-                found[words[0].upper()] = (float(values.get("w", 0)), float(values.get("l", 0)),
-                                           tuple(words[1:4]), words[4], words[5])
-    return found
-
-
-class Drawing:
-    def __init__(self, dry=False):
-        self.layout = db.Layout()
-        self.layout.dbu = 0.001
-        self.cell = self.layout.create_cell("stab_core")
-        self.dry = dry
-        self.terminals = []
-        self.rails = []
-
-    def box(self, layer, x0, y0, x1, y1):
-        if not self.dry:
-            shape = db.Box(grid(min(x0, x1)), grid(min(y0, y1)), grid(max(x0, x1)), grid(max(y0, y1)))
-            self.cell.shapes(self.layout.layer(*layer)).insert(shape)
-
-    def label(self, layer, text, x, y):
-        self.cell.shapes(self.layout.layer(*layer)).insert(db.Text(text, grid(x), grid(y)))
-
-    def terminal(self, net, x, attach, channel):
-        self.terminals.append((net, x, attach, channel))
-
-    def mcon_column(self, x, y0, y1):
-        count = max(1, int((y1 - y0 - CONTACT) / MCON_PITCH + 1e-9) + 1)
-        start = (y0 + y1 - (count - 1) * MCON_PITCH - CONTACT) / 2
-        for n in range(count):
-            self.box(MCON, x - CONTACT / 2, start + n * MCON_PITCH, x + CONTACT / 2, start + n * MCON_PITCH + CONTACT)
-        return start - 0.06, start + (count - 1) * MCON_PITCH + CONTACT + 0.06
-
-    def contact_column(self, x, y0, y1):
-        """licons, li and mcons centred on x over y0..y1; returns the span that met1 must cover"""
-        count = max(1, int((y1 - y0 - 0.24 - CONTACT) / CONTACT_PITCH + 1e-9) + 1)
-        start = (y0 + y1 - (count - 1) * CONTACT_PITCH - CONTACT) / 2
-        for n in range(count):
-            self.box(LICON, x - CONTACT / 2, start + n * CONTACT_PITCH, x + CONTACT / 2, start + n * CONTACT_PITCH + CONTACT)
-        low, high = start - 0.08, start + (count - 1) * CONTACT_PITCH + CONTACT + 0.08
-        if high - low < 0.4:
-            low, high = (low + high) / 2 - 0.2, (low + high) / 2 + 0.2
-        self.box(LI, x - CONTACT / 2, low, x + CONTACT / 2, high)
-        return self.mcon_column(x, low, high)
-
-    def mos(self, x, y, w, l, nets, channel, down):
-        """one finger, its gate contact on the side of its channel; returns its diffusion's right edge"""
-        drain, gate, source = nets
-        # short gates push the contact columns out, so that the gate's met1 clears theirs
-        offset = max(0.08, 0.32 - l / 2)
-        sd = offset + CONTACT + 0.11
-        right = x + 2 * sd + l
-        middle = x + sd + l / 2
-        self.box(DIFF, x, y, right, y + w)
-        if down:
-            self.box(POLY, x + sd, y - PAD, x + sd + l, y + w + 0.13)
-            contact = y - GATE_CONTACT - CONTACT
-        else:
-            self.box(POLY, x + sd, y - 0.13, x + sd + l, y + w + PAD)
-            contact = y + w + GATE_CONTACT
-        if l < 0.33:
-            self.box(POLY, middle - 0.165, contact - 0.05, middle + 0.165, contact + CONTACT + 0.08)
-        for column, net in ((x + 0.11 + CONTACT / 2, source), (right - 0.11 - CONTACT / 2, drain)):
-            span = self.contact_column(column, y, y + w)
-            self.terminal(net, column, span[down], channel)
-        self.box(LICON, middle - CONTACT / 2, contact, middle + CONTACT / 2, contact + CONTACT)
-        self.box(NPC, middle - CONTACT / 2 - 0.1, contact - 0.1, middle + CONTACT / 2 + 0.1, contact + CONTACT + 0.1)
-        self.box(LI, middle - 0.165, contact - 0.08, middle + 0.165, contact + CONTACT + 0.08)
-        self.box(MCON, middle - CONTACT / 2, contact, middle + CONTACT / 2, contact + CONTACT)
-        self.terminal(gate, middle, contact + CONTACT + 0.06 if down else contact - 0.06, channel)
-        return right
-
-    def tap_column(self, x, y, height, net, channel, down):
-        self.box(TAP, x, y, x + TAP_WIDTH, y + height)
-        span = self.contact_column(x + TAP_WIDTH / 2, y, y + height)
-        self.terminal(net, x + TAP_WIDTH / 2, span[down], channel)
-        return x + TAP_WIDTH
-
-    def tap_rail(self, x0, x1, y, net):
-        """a horizontal tap under met1 and met2 of its net"""
-        self.box(TAP, x0, y, x1, y + TAP_WIDTH)
-        count = int((x1 - x0 - 0.24 - CONTACT) / CONTACT_PITCH) + 1
-        start = (x0 + x1 - (count - 1) * CONTACT_PITCH - CONTACT) / 2
-        for n in range(count):
-            self.box(LICON, start + n * CONTACT_PITCH, y + 0.12, start + n * CONTACT_PITCH + CONTACT, y + 0.29)
-        self.box(LI, start - 0.08, y + 0.04, start + (count - 1) * CONTACT_PITCH + CONTACT + 0.08, y + 0.37)
-        count = int((x1 - x0 - 0.4 - CONTACT) / MCON_PITCH) + 1
-        start = (x0 + x1 - (count - 1) * MCON_PITCH - CONTACT) / 2
-        for n in range(count):
-            self.box(MCON, start + n * MCON_PITCH, y + 0.12, start + n * MCON_PITCH + CONTACT, y + 0.29)
-        self.box(MET1, x0, y, x1, y + TAP_WIDTH)
-        count = int((x1 - x0 - 0.4 - 0.15) / 0.5) + 1
-        start = (x0 + x1 - (count - 1) * 0.5 - 0.15) / 2
-        for n in range(count):
-            self.box(VIA1, start + n * 0.5, y + 0.13, start + n * 0.5 + 0.15, y + 0.28)
-        self.rails.append((net, x0, x1, y))
-
-
-def bound(boxes, grow):
-    return (min(b[0] for b in boxes) - grow, min(b[1] for b in boxes) - grow,
-            max(b[2] for b in boxes) + grow, max(b[3] for b in boxes) + grow)
 
 
 class Channel:
@@ -259,33 +125,15 @@ def follower_row(drawing, x, y, units, channel):
 
 
 def resistor_array(drawing, x, y, count):
-    """vertical res_high_po segments with slotted head contacts"""
-    bottom_head = (y, y + RES_HEAD + 0.08)
-    body = (y + RES_HEAD, y + RES_HEAD + RES_LENGTH)
-    top_head = (body[1] - 0.08, body[1] + RES_HEAD)
+    """vertical res_high_po segments side by side"""
     centres = [x + RES_WIDTH / 2 + n * RES_PITCH for n in range(count)]
     for centre in centres:
-        left, right = centre - RES_WIDTH / 2, centre + RES_WIDTH / 2
-        drawing.box(POLY, left, y, right, top_head[1])
-        drawing.box(POLYRES, left, body[0], right, body[1])
-        for low, high in (bottom_head, top_head):
-            drawing.box(LICON, centre - 0.095, low + 0.12, centre + 0.095, low + 2.12)
-            drawing.box(LI, left, low, right, high)
+        bottom_head, top_head = drawing.resistor_segment(centre, y, RES_LENGTH)
     outline = (x, y, centres[-1] + RES_WIDTH / 2, top_head[1])
     drawing.box(RPM, *bound([outline], 0.2))
     drawing.box(PSDM, *bound([outline], 0.2))
     drawing.box(NPC, *bound([outline], 0.095))
     return centres, bottom_head, top_head
-
-
-def head_metal(drawing, centre, head):
-    drawing.box(MCON, centre - 0.085, head[0] + 0.3, centre + 0.085, head[0] + 0.47)
-    drawing.box(MCON, centre - 0.085, head[1] - 0.47, centre + 0.085, head[1] - 0.3)
-    drawing.box(MET1, centre - RES_WIDTH / 2, head[0] + 0.24, centre + RES_WIDTH / 2, head[1] - 0.24)
-
-
-def head_bridge(drawing, layer, first, second, head):
-    drawing.box(layer, first - RES_WIDTH / 2, head[0] + 0.24, second + RES_WIDTH / 2, head[1] - 0.24)
 
 
 def plan(device):
@@ -329,8 +177,8 @@ def nets_of(units, extra=()):
 
 
 def main():
-    nmos, pmos, sources, followers = plan(devices())
-    drawing = Drawing()
+    nmos, pmos, sources, followers = plan(schematic_devices(SCHEMATIC))
+    drawing = Drawing("stab_core")
 
     # channel 0 under the resistors, 1 between the comparator's rows, 2 between the sources and the followers
     feet = Channel(0, set(), {"S_SIG", "S_THR", "T_SIG", "T_THR", "VSS"})
@@ -346,21 +194,21 @@ def main():
     at = dict(zip(order, centres))
     for end in (at["dummy"], at["end"]):
         drawing.box(MET1, end - STRIP / 2, bottom_head[0] + 0.24, end + STRIP / 2, top_head[1] - 0.24)
-        head_metal(drawing, end, bottom_head)
-        head_metal(drawing, end, top_head)
+        drawing.head_metal(end, bottom_head)
+        drawing.head_metal(end, top_head)
         drawing.terminal("VSS", end, bottom_head[0] + 0.24, 0)
     for first, second in (("S1", "S2"), ("S3", "S4")):
-        head_metal(drawing, at[first], top_head)
-        head_metal(drawing, at[second], top_head)
-        head_bridge(drawing, MET1, at[first], at[second], top_head)
+        drawing.head_metal(at[first], top_head)
+        drawing.head_metal(at[second], top_head)
+        drawing.head_bridge(MET1, at[first], at[second], top_head)
     for first, second in (("T1", "T2"), ("T3", "T4")):
-        head_bridge(drawing, LI, at[first], at[second], top_head)
-    head_metal(drawing, at["T2"], bottom_head)
-    head_metal(drawing, at["T3"], bottom_head)
-    head_bridge(drawing, MET1, at["T2"], at["T3"], bottom_head)
-    head_bridge(drawing, LI, at["S2"], at["S3"], bottom_head)
+        drawing.head_bridge(LI, at[first], at[second], top_head)
+    drawing.head_metal(at["T2"], bottom_head)
+    drawing.head_metal(at["T3"], bottom_head)
+    drawing.head_bridge(MET1, at["T2"], at["T3"], bottom_head)
+    drawing.head_bridge(LI, at["S2"], at["S3"], bottom_head)
     for name, net in (("S1", "S_SIG"), ("T1", "S_THR"), ("T4", "T_THR"), ("S4", "T_SIG")):
-        head_metal(drawing, at[name], bottom_head)
+        drawing.head_metal(at[name], bottom_head)
         drawing.terminal(net, at[name], bottom_head[0] + 0.24, 0)
 
     # nets that change channel climb on spines between the resistors and the rows, away from the devices
@@ -435,10 +283,7 @@ def main():
     if missing:
         sys.exit(f"ports without a spine: {missing}")
 
-    os.makedirs(os.path.dirname(OUTPUT), exist_ok=True)
-    drawing.layout.write(OUTPUT)
-    box = drawing.cell.bbox()
-    print(f"stab_core: {box.width() / 1000:.2f} x {box.height() / 1000:.2f} um, {OUTPUT}")
+    drawing.write(output_path("stab_core"))
 
 
 if __name__ == "__main__":
