@@ -34,9 +34,10 @@ test: seq
 $(addprefix sim-,$(BENCHES)): sim-%: seq layout
 	signoff sim signoff/stab.toml $* --corner $(CORNER) $(ARGS)
 
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+
 signoff: seq layout
-	signoff run signoff/stab.toml
-	signoff run signoff/stab_core.toml
+	for config in $(CONFIGS); do signoff run $$config || exit 1; done
 
 # each block's shortest bench at the crossings of the ranges, outside CI
 crossings: seq layout
@@ -45,8 +46,20 @@ crossings: seq layout
 # fixed-seed mismatch of the start-up and the chain, outside CI
 mismatch: seq layout
 	signoff sim signoff/stab.toml startup --corner ss_cold,ff_hot --samples 10 --out build/mismatch/startup
+	signoff sim corners/crossings.toml startup --corner ff_hot_rchigh_low --samples 10 --out build/mismatch/startup_crossing
 	signoff sim signoff/stab.toml chain --corner ff_hot --samples 5 --out build/mismatch/chain_ff_hot
 	signoff sim signoff/stab.toml chain --corner ss_cold --samples 3 --out build/mismatch/chain_ss_cold
+
+# the offset before trim by device: slopes from a nominal run, spreads from 100 fixed-seed samples, outside CI
+.PHONY: offset-parts
+offset-parts: seq
+	signoff sim signoff/stab.toml offset_parts --corner tt --schematic --at thr_mv=10,50 --out build/offset_parts/nominal
+	signoff sim signoff/stab.toml offset_parts --corner tt --schematic --samples 100 --at parts=0 --at thr_mv=10,50 \
+		--out build/offset_parts/samples
+	for thr in 10 50; do \
+		$(PYTHON) scripts/offset_parts.py --nominal build/offset_parts/nominal/spec/offset_parts/tt_thr_mv_$$thr.0/run.log \
+			--samples build/offset_parts/samples/spec/offset_parts/tt_parts_0.0_thr_mv_$$thr.0_sample_*/run.log; \
+	done
 
 # long records on the model at each corner, and the datasheet curves, outside CI
 .PHONY: records curves fs-opening

@@ -47,9 +47,11 @@ XN GATE FOLLOW SENSE 0 sky130_fd_pr__nfet_01v8 w=10 l=2 ad=2.9 as=2.9 pd=20.58 p
 
 * cascoded mirror
 * Both mirror devices see the same drain voltage through equal cascodes, so the ratio holds even where
-* they leave saturation at ss_cold and 300 nA.
-XPD MIRROR_IN GATE SUP SUP sky130_fd_pr__pfet_01v8 w=35 l=14 ad=10.15 as=10.15 pd=70.58 ps=70.58
-XPO MIRROR_OUT GATE SUP SUP sky130_fd_pr__pfet_01v8 w=35 l=14 ad=10.15 as=10.15 pd=70.58 ps=70.58
+* they leave saturation at ss_cold and 300 nA. The gate line settles with its capacitance over the diode's
+* transconductance, so the pair is kept at 17.5 x 7 um: at 35 x 14 um an unsettled start at ss_cold under
+* mismatch left IREF 0.5 % low 12 us later.
+XPD MIRROR_IN GATE SUP SUP sky130_fd_pr__pfet_01v8 w=17.5 l=7 ad=5.075 as=5.075 pd=35.58 ps=35.58
+XPO MIRROR_OUT GATE SUP SUP sky130_fd_pr__pfet_01v8 w=17.5 l=7 ad=5.075 as=5.075 pd=35.58 ps=35.58
 XPCD GATE CASCODE MIRROR_IN SUP sky130_fd_pr__pfet_01v8 w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
 XPC OUT CASCODE MIRROR_OUT SUP sky130_fd_pr__pfet_01v8 w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
 

@@ -22,6 +22,9 @@ Rrest INS_REST IN_REST 10k
 Xbias_rest VDDA 0 PD VBP_REST VBN_REST PDA_REST PDAB_REST stab_bias
 Xrest VDDA 0 IN_REST BASE_REST FS PDA_REST PDAB_REST VBP_REST VBN_REST stab_filter
 
+* the linear estimate height * width / period as a node voltage, for the control section
+Vlinear LINEAR 0 {linear}
+
 * the core's follower gate on BASE, about 40 fF
 Cload BASE 0 40f
 Cload_rest BASE_REST 0 40f
@@ -30,14 +33,14 @@ Cload_rest BASE_REST 0 40f
 .ic v(base)={level+linear}
 
 .control
-save v(base) v(base_rest)
+save v(base) v(base_rest) v(linear)
 tran 20n 8.02m 0 200n
 meas tran base_mean avg v(base) from=7.92m to=8.02m
 meas tran rest_mean avg v(base_rest) from=7.92m to=8.02m
 meas tran earlier_mean avg v(base) from=5.92m to=6.02m
 let shift_mv = (base_mean - rest_mean) * 1e3
 let drift_mv = (base_mean - earlier_mean) * 1e3
-let linear_mv = 1.0
+let linear_mv = v(linear)[0] * 1e3
 echo "shift_mv = $&shift_mv"
 echo "linear_mv = $&linear_mv"
 echo "drift_mv = $&drift_mv"

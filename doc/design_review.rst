@@ -112,9 +112,10 @@ Second review
      - The clock gate's enable is low while PD is high, so the registers see no clock in power-down, and the port
        table states that CLK must be held low while PD is high.
      - The chain at ff_hot with CLK running through power-down (``make sim-chain CORNER=ff_hot
-       ARGS="--at clk_in_pd=1"``): 53.1 nA, of which 52.8 nA on VDDD, against 1.85 nA with CLK stopped, so the case
-       held even with the gated clock and the rule of use stands. The sign-off chain stops CLK in power-down, as the
-       row requires.
+       ARGS="--at clk_in_pd=1"``): 53.1 nA, of which 52.8 nA on VDDD, against 1.85 nA with CLK stopped. The case
+       fails the 50 nA limit, because the clock gate's own inverters still toggle, and only the rule of use (CLK
+       held low while PD is high) covers it. The sign-off chain stops CLK in power-down, as the row requires.
+       Gating CLK with PD ahead of the clock gate comes with the assembled macro (M3 below).
    * - S4
      - The trim figure divided the largest step by the mean step of the same sweep, so a wrong step size or range
        passed.

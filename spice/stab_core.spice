@@ -20,17 +20,17 @@ XRT4 thr_seg3 T_THR VSS sky130_fd_pr__res_high_po w=0.69 l=105
 XM1S stage1_sig T_SIG stage1_tail VSS sky130_fd_pr__nfet_01v8_lvt w=16 l=1.5 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ lvt for tail headroom at ff_hot
 XM1T stage1_thr T_THR stage1_tail VSS sky130_fd_pr__nfet_01v8_lvt w=16 l=1.5 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ lvt for tail headroom at ff_hot
 XM1B stage1_tail VBN VSS VSS sky130_fd_pr__nfet_01v8 w=16 l=4 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ 4 I_B
-XLDS stage1_sig stage1_sig VDDA VDDA sky130_fd_pr__pfet_01v8_lvt w=2 l=5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ diode load, fits ss_cold headroom
+XLDS stage1_sig stage1_sig VDDA VDDA sky130_fd_pr__pfet_01v8_lvt w=3 l=7.5 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ diode load, area for offset
 XLXS stage1_sig stage1_thr VDDA VDDA sky130_fd_pr__pfet_01v8_lvt w=0.42 l=5 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ cross ratio 0.21, no hysteresis
-XLDT stage1_thr stage1_thr VDDA VDDA sky130_fd_pr__pfet_01v8_lvt w=2 l=5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ diode load, fits ss_cold headroom
+XLDT stage1_thr stage1_thr VDDA VDDA sky130_fd_pr__pfet_01v8_lvt w=3 l=7.5 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ diode load, area for offset
 XLXT stage1_thr stage1_sig VDDA VDDA sky130_fd_pr__pfet_01v8_lvt w=0.42 l=5 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ cross ratio 0.21, no hysteresis
 
 * stage 2
 XM2T stage2_out stage1_thr stage2_tail VSS sky130_fd_pr__nfet_01v8 w=4 l=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ small gate load on stage 1
 XM2S stage2_mirror stage1_sig stage2_tail VSS sky130_fd_pr__nfet_01v8 w=4 l=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ small gate load on stage 1
 XM2B stage2_tail VBN VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=4 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ 2 I_B
-XP2M stage2_mirror stage2_mirror VDDA VDDA sky130_fd_pr__pfet_01v8_lvt w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ mirror, low headroom
-XP2O stage2_out stage2_mirror VDDA VDDA sky130_fd_pr__pfet_01v8_lvt w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ mirror, low headroom
+XP2M stage2_mirror stage2_mirror VDDA VDDA sky130_fd_pr__pfet_01v8_lvt w=3 l=3 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ mirror, area for offset
+XP2O stage2_out stage2_mirror VDDA VDDA sky130_fd_pr__pfet_01v8_lvt w=3 l=3 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ mirror, area for offset
 
 * output buffer
 * The tail is steered between CMP and a dump diode. The dump switch is 16 times wider than the output switch,

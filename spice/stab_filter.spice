@@ -63,21 +63,4 @@ XMDP BASE FS_ON BASE VDDA sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.5 nf=1 ad=0.122
 XMTX IN FS_ON X VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ least charge onto x at opening
 XMTH IN FS_ON H VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ least charge onto h at opening
 
-* wire loads
-* input and base, about 100 um of met1-met2 at 0.1 fF/um
-Cw_IN IN VSS 10f
-Cw_BASE BASE VSS 10f
-* gate loop nodes, about 30 um of met1 each at 0.1 fF/um
-Cw_X X VSS 3f
-Cw_F F VSS 3f
-Cw_H H VSS 3f
-Cw_GATE GATE VSS 3f
-Cw_NREF NREF VSS 3f
-* switch controls, about 40 um of met1 each at 0.1 fF/um
-Cw_FS_ON FS_ON VSS 4f
-Cw_FS_B FS_B VSS 4f
-* bias lines, about 60 um of met2 each at 0.1 fF/um
-Cw_VBP VBP VSS 6f
-Cw_VBN VBN VSS 6f
-
 .ends stab_filter
