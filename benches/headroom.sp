@@ -17,8 +17,8 @@ XRC4 COPY3 0 0 sky130_fd_pr__res_high_po w=0.69 l=105
 * its drain climbs slowly during each run, from 1 V below the supply to the supply
 Vreplica REPLICA 0 {vdd}
 Ireplica GATE_R 0 300n
-XR0 GATE_R GATE_R REPLICA REPLICA sky130_fd_pr__pfet_01v8 w=7 l=3.5 nf=1 ad=2.03 as=2.03 pd=14.58 ps=14.58
-XR1 DRAIN_R GATE_R REPLICA REPLICA sky130_fd_pr__pfet_01v8 w=7 l=3.5 nf=1 ad=2.03 as=2.03 pd=14.58 ps=14.58
+XR0 GATE_R GATE_R REPLICA REPLICA sky130_fd_pr__pfet_01v8 w=1.75 l=14 nf=1 ad=0.51 as=0.51 pd=5.08 ps=5.08
+XR1 DRAIN_R GATE_R REPLICA REPLICA sky130_fd_pr__pfet_01v8 w=1.75 l=14 nf=1 ad=0.51 as=0.51 pd=5.08 ps=5.08
 Vdrain DRAIN_R 0 pwl(0 {vdd-1} 10u {vdd-1} 70u {vdd})
 
 .control

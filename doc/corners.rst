@@ -124,3 +124,95 @@ during the start-up as in use.
 The bias start-up misses its 5 us in two of ten samples at ss_cold, so the case stands on signoff/pending. Under
 mismatch at ss_cold I_MAIN takes about 12 us to come within 0.5 %, against 5.6 us at the nominal corner, which
 leaves about 1 us before fast-settle ends. The chain samples still woke with the threshold within 1 mV.
+
+Offset before trim by device
+----------------------------
+
+``make offset-parts`` splits the offset before trim into its devices. A DC deck (benches/offset_parts.sp) holds
+BASE at 0.35 V and sets IN at the trip point with a loop around the comparator. A nominal run moves the threshold
+voltage of each device that sets the trip point by 2 mV either way and prints the trip point's slope, and 100
+fixed-seed samples at tt give the spread of each device's threshold and of the trip point. A device's share is its
+slope times its spread, and the shares add as squares. The deck runs the schematics of the bias, the threshold
+block and the core with the bench reference. It leaves out the filter, which the offset bench includes, and the
+slopes of the 26 trim units that it does not list are each below 0.01.
+
+The table gives the shares in mV, grouped by matched set, for the design of commit c736554 and for the present one.
+Both columns were run on 2026-12-24 with the same deck and seeds. The before column of the bench reference is its
+35 x 14 um mirror, and the after column its 17.5 x 7 um one (see the start-up section below).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Matched set
+     - Before, 10 mV
+     - Before, 50 mV
+     - Now, 10 mV
+     - Now, 50 mV
+   * - Stage 1 pair M1S, M1T (nfet_01v8_lvt 16 / 1.5)
+     - 1.73
+     - 1.72
+     - 1.73
+     - 1.73
+   * - Followers MFS, MFA
+     - 1.14
+     - 1.13
+     - 1.14
+     - 1.13
+   * - Stage 1 diode loads LDS, LDT
+     - 1.12
+     - 1.11
+     - 0.76
+     - 0.75
+   * - PMOS mirror MP0, MP1, MP2
+     - 0.51
+     - 2.10
+     - 0.40
+     - 0.97
+   * - Stage 2 mirror P2M, P2O
+     - 0.87
+     - 0.87
+     - 0.57
+     - 0.57
+   * - IREF diode and copy MN0, MN1
+     - 0.34
+     - 0.78
+     - 0.34
+     - 0.78
+   * - Bench reference (its mirror, amplifier and loads)
+     - 0.17
+     - 0.37
+     - 0.21
+     - 0.70
+   * - Stage 1 cross loads LXS, LXT
+     - 0.53
+     - 0.52
+     - 0.55
+     - 0.54
+   * - Follower sources MIS, MIT
+     - 0.43
+     - 0.28
+     - 0.43
+     - 0.28
+   * - Stage 2 pair M2S, M2T
+     - 0.42
+     - 0.42
+     - 0.42
+     - 0.42
+   * - Root sum of the shares
+     - 2.71
+     - 3.45
+     - 2.48
+     - 2.78
+   * - Sigma of the 100 samples' trip points
+     - 2.62
+     - 3.46
+     - 2.37
+     - 2.68
+
+The part that grows with the threshold came from the PMOS mirror, which ran in moderate inversion at W/L = 2, so
+its current followed its threshold voltage with a gm/I near 26 /V. At the same gate area and W/L = 0.125
+(1.75 x 14 um) the slope of I_MAIN's device fell from 1.31 to 0.61 at 50 mV, and the mirror's gate charge did not
+grow, so no slew aid was needed. The stage 1 diode loads and the stage 2 mirror were enlarged 2.25 times at the
+same W/L. The stage 1 pair is now the largest share, and enlarging it was tried and dropped (doc/failures.rst),
+because R_S and R_T drive its gates. The aim of 2.5 mV is met at 10 mV and missed by about 0.2 mV at 50 mV in this
+deck; the offset row of the sign-off run gives the figure that counts.

@@ -252,6 +252,19 @@ I_MAIN recovery set by the bench reference
    mirror recovered in under 5 us from a stiff source. Fix: the reference's output gate is driven through a bench
    buffer, after which I_MAIN recovers in 2.2 us at tt.
 
+Bench reference still settling under mismatch
+   Under mismatch at ss_cold the start-up bench read I_MAIN within 0.5 % only 11.8 to 12.6 us after release (ten
+   fixed-seed samples), against 7.1 us at the nominal corner, and IREF itself was 0.35 to 0.49 % low 12 us after
+   release (``signoff sim`` of a scratch deck with the bench reference, the bias and the threshold block, ten
+   samples at ss_cold). Cause: in every sample the operating point fell back to a transient one, which the
+   nominal corner does not, and that left the reference's mirror gate line unsettled at the start. The line
+   carried about 1030 um^2 of gate (XPD and XPO at 35 x 14 um) on a diode of about 1 uS at 45 nA, so it settled
+   with a time constant of several microseconds, well past the release at 5 us. Fix: XPD and XPO at 17.5 x 7 um.
+   IREF was then within 0.5 % 1.0 to 2.5 us after release and I_MAIN within 0.5 % 7.0 to 7.6 us after it in the
+   same ten samples (``signoff sim signoff/stab.toml startup --corner ss_cold --samples 10``), and the reference's
+   output current still moved by 0.07 % from 0.3 to 1.1 V on the pin at ss_cold. Its mismatch share of the
+   offset row grew from 0.37 to 0.70 mV at 50 mV (doc/corners.rst).
+
 stab_core
 ---------
 
@@ -288,6 +301,87 @@ No operating point in power-down at ss_cold
    power-down, held only by junction leakage, and removing the buffer from a copy of the deck let the DC solution
    converge. Fix: XMPT pulls the tail to ground while PDA is high. The level, delay and startup benches at ss_cold
    then found DC operating points (``signoff sim signoff/stab.toml delay level startup --corner ss_cold``).
+
+Offset before trim of 3.10 mV at a 50 mV threshold
+   The offset row read 3.10 mV sigma at thr_mv = 50 and 2.34 mV at 10, so the 95 % upper bound from 30 samples
+   was near the 4 mV limit. The breakdown by device (``make offset-parts``, doc/corners.rst) put 2.10 mV of the
+   DC deck's 3.46 mV in the PMOS mirror of the threshold block, 1.73 mV in the stage 1 pair, 1.13 mV in the
+   followers, 1.12 mV in the stage 1 diode loads and 0.87 mV in the stage 2 mirror. Three attempts, each run with
+   the DC deck at tt (100 samples per threshold):
+
+   Attempt 1: the PMOS mirror at W/L = 1 (5 x 5 um, the same gate area), the stage 1 pair at 24 x 2.25 um, the
+   diode loads at 3 x 7.5 um and the stage 2 mirror at 3 x 3 um. 2.06 mV at 10 mV and 2.87 mV at 50 mV. The mirror
+   stayed in moderate inversion, and the slope of I_MAIN's device fell only from 1.31 to 1.19.
+
+   Attempt 2: as attempt 1 with the PMOS mirror at 1.75 x 14 um (W/L = 0.125). 2.04 and 2.31 mV, but the
+   extracted core's delay rose to 449 ns (tt), 500 ns (ss_cold) and 399 ns (ff_hot) on the core bench, against
+   327, 370 and 286 ns before. Runs of the core's schematic at ss_cold with one change at a time gave 333 ns for
+   the larger pair, 266 ns for the larger loads and 249 ns for the larger stage 2 mirror, against 238 ns, so the
+   pair's gate capacitance behind the 200 kOhm of R_S and R_T took most of it. Dropped.
+
+   Attempt 3: as attempt 2 with the stage 1 pair back at 16 x 1.5 um. 2.37 mV at 10 mV and 2.68 mV at 50 mV with
+   the bench reference of the start-up section, and the extracted core's delay 357, 396 and 317 ns. Kept. The
+   headroom row at ss_cold fell from 240 to 157 mV above the source's knee, once the headroom bench's replica of
+   the mirror was given the new size (it still had the old one at first and read 245 mV), and I_MAIN came within 0.5 % 7.1 us after release at ss_cold (start-up
+   bench), against 5.6 us before, because the long mirror has less transconductance on the same gate.
+
+Drawn filter
+------------
+
+Each entry was met while layout/stab_filter.py was written and checked with ``signoff run
+signoff/stab_filter.toml --only drc,lvs``.
+
+Rule errors of the first drawings
+   The fast-settle PMOS n-well was 0.78 um tall because its tap was as short as the 0.42 um devices (tap column
+   now 0.84 um). The guard ring's p-implant sat 0.35 um from the logic PMOS implant against 0.38 um (row moved up
+   0.1 um). Same-net strips close together overlapped their via1s (the clash check now treats same-net strips at
+   another x as a clash, as the core's does). Via1 enclosure was 0.07 um at the upright pads and track ends (they
+   now land on strip-shaped met1 and the tracks run 0.2 um past the via). An n-implant came 0.35 um from a side
+   tap and an mcon was left without met1 (implants merged, met1 over the tap's contacts).
+
+Met4 bridges between the MIM top plates
+   Magic flagged met4.5a on the bridges across the 1 um gaps between the four top plates. Fix: one met4 plate over
+   the whole array.
+
+Latch-up distance to the n-taps
+   Magic's LU.3 flagged the 20 um long VBP units and the far end of the F pair as more than 15 um from an n-tap.
+   Fix: a full-height n-tap beside the units and a second F tap at the pair's right end.
+
+Time constant 10 % low with the replica in two fingers
+   With XMR drawn as two 3.5 um fingers, the extracted tau_F came out about 10 % below the schematic's. The cause
+   was not isolated; a different model bin from the 7 um device is one guess, not checked. Fix: XMR drawn as one
+   finger, after which the extracted tau_F is 4 to 5 % above the schematic's, in line with the 0.24 pF that the
+   extraction adds on BASE.
+
+Drawn threshold block
+---------------------
+
+Each entry was met while layout/stab_thr.py was written and checked with ``signoff run
+signoff/stab_thr.toml --only drc,lvs``.
+
+First floorplan of 4,140 um^2
+   Rows slid right, device by device, whenever met1 strips of different nets touched. Fix: such a clash first moves
+   the upper strip's track higher, and a strip slides only where that is impossible. The switches got a row of
+   their own under the units, and the units and the PMOS mirror hang from the top rail (2,565 um^2).
+
+Contacts off the 5 nm grid
+   The 0.665 um unit columns put contact centres off grid, which gave an mcon 0.175 um long and enclosure errors.
+   Fix: column centres are snapped to the grid.
+
+Spacing errors between close shapes
+   Same-net met1 strips 0.12 um apart broke the met1 spacing rule (the gap is now filled), the dummy gate pads of
+   two arrays came too close (the arrays stand apart with a well tap between them), and two tap implants were
+   0.35 um apart against 0.38 um (merged).
+
+Latch-up distance in the PMOS mirror
+   The far end of the 14.7 um mirror row was 15.3 um from its n-well tap. Fix: a well-tap column beside the mirror.
+
+Trial placements drawn into the cell
+   The placement's trial runs drew real shapes. Fix: trials draw into a dry drawing.
+
+A failed operating point could reuse the last code's currents
+   The DC bench read each code's currents after an operating point, so a failed one would have left the previous
+   code's values. Fix: the earlier plots are destroyed before each operating point, so a failure voids the run.
 
 Real-number model
 -----------------

@@ -5,8 +5,7 @@ import klayout.db as db
 import klayout.lay as lay
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
-GDS = os.path.join(ROOT, "build", "gds", "stab_core.gds")
-PNG = os.path.join(ROOT, "doc", "stab_core_layout.png")
+WIDTH = 800
 
 # drawn layers, bottom up: (layer, datatype, colour, dither pattern)
 LAYERS = [
@@ -20,13 +19,19 @@ LAYERS = [
     (68, 20, 0x2050d0, 6),
     (69, 20, 0xd0a000, 7),
     (70, 20, 0x9030a0, 8),
+    (89, 44, 0xe07070, 1),
+    (71, 20, 0x40a0a0, 1),
+    (68, 5, 0x000000, 0),
+    (69, 5, 0x000000, 0),
     (70, 5, 0x000000, 0),
+    (71, 5, 0x000000, 0),
 ]
 
 
 def main():
-    gds = sys.argv[1] if len(sys.argv) > 1 else GDS
-    png = sys.argv[2] if len(sys.argv) > 2 else PNG
+    cell = sys.argv[1]
+    gds = os.path.join(ROOT, "build", "gds", cell + ".gds")
+    png = os.path.join(ROOT, "doc", cell + "_layout.png")
     view = lay.LayoutView()
     index = view.load_layout(gds, True)
     view.clear_layers()
@@ -44,7 +49,9 @@ def main():
     view.set_config("default-text-size", "2")
     view.max_hier()
     view.zoom_fit()
-    view.save_image_with_options(png, 800, 1100, 0, 0, 0, db.DBox(), False)
+    box = view.active_cellview().layout().top_cell().dbbox()
+    height = max(200, int(WIDTH * box.height() / box.width()))
+    view.save_image_with_options(png, WIDTH, height, 0, 0, 0, db.DBox(), False)
     print(f"{png}: {os.path.getsize(png) // 1024} kB")
 
 

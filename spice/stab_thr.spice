@@ -9,9 +9,9 @@ XMPPD PREF PDAB VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=1 nf=1 ad=0.122 as=0.
 * reference mirror
 XMN0 NREF NREF VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=18 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ long, low dibl, small gate charge
 XMN1 PREF NREF VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=18 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ matches XMN0
-XMP0 PREF PREF VDDA VDDA sky130_fd_pr__pfet_01v8 w=7 l=3.5 nf=1 ad=2.03 as=2.03 pd=14.58 ps=14.58 $ vdsat under 0.15 V at 250 nA
-XMP1 T_THR PREF VDDA VDDA sky130_fd_pr__pfet_01v8 w=7 l=3.5 nf=1 ad=2.03 as=2.03 pd=14.58 ps=14.58 $ I_MAIN, matches XMP0
-XMP2 S_SIG PREF VDDA VDDA sky130_fd_pr__pfet_01v8 w=7 l=3.5 nf=1 ad=2.03 as=2.03 pd=14.58 ps=14.58 $ I_BAL, matches XMP0
+XMP0 PREF PREF VDDA VDDA sky130_fd_pr__pfet_01v8 w=1.75 l=14 nf=1 ad=0.51 as=0.51 pd=5.08 ps=5.08 $ long, low gm/i halves its mismatch
+XMP1 T_THR PREF VDDA VDDA sky130_fd_pr__pfet_01v8 w=1.75 l=14 nf=1 ad=0.51 as=0.51 pd=5.08 ps=5.08 $ I_MAIN, matches XMP0
+XMP2 S_SIG PREF VDDA VDDA sky130_fd_pr__pfet_01v8 w=1.75 l=14 nf=1 ad=0.51 as=0.51 pd=5.08 ps=5.08 $ I_BAL, matches XMP0
 
 * control rebuffers
 XINN NEG_B TRIM_NEG VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ long channel, leakage
@@ -115,26 +115,5 @@ XWS1U T_SIG SIG_DN1 US1 VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=1 nf=1 ad=0.122 as
 XWS1D S_SIG SIG_UP1 US1 VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=1 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ low off leakage
 XWS2U T_SIG SIG_DN2 US2 VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=1 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ low off leakage
 XWS2D S_SIG SIG_UP2 US2 VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=1 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ low off leakage
-
-* wire loads
-* ports to the core, about 150 um of met1-met2 at 0.1 fF/um
-Cw_T_THR T_THR VSS 15f
-Cw_S_THR S_THR VSS 15f
-Cw_T_SIG T_SIG VSS 15f
-Cw_S_SIG S_SIG VSS 15f
-* reference pin, about 200 um of met2 from the macro edge at 0.1 fF/um
-Cw_IREF IREF VSS 20f
-* mirror lines, about 40 um of met1 at 0.1 fF/um
-Cw_NREF NREF VSS 4f
-Cw_PREF PREF VSS 4f
-* unit drains, about 60 um of met1 across the unit array at 0.1 fF/um
-Cw_UT0 UT0 VSS 6f
-Cw_UT1 UT1 VSS 6f
-Cw_UT2 UT2 VSS 6f
-Cw_US0 US0 VSS 6f
-Cw_US1 US1 VSS 6f
-Cw_US2 US2 VSS 6f
-* bias line, about 100 um of met2 along the unit array at 0.1 fF/um
-Cw_VBP VBP VSS 10f
 
 .ends stab_thr
