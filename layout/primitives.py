@@ -19,6 +19,7 @@ TAP_WIDTH = 0.41
 TAP_GAP = 0.6
 GATE_CONTACT = 0.25
 PAD = 0.50
+SERIES_GAP = 0.3
 
 # poly resistor segments
 RES_WIDTH = 0.69
@@ -52,6 +53,10 @@ def output_path(cell):
 
 def grid(value):
     return int(round(value * 200)) * 5
+
+
+def snap(value):
+    return round(value * 200) / 200
 
 
 class Drawing:
@@ -104,29 +109,102 @@ class Drawing:
     def mos(self, x, y, w, l, nets, channel, down):
         """one finger, its gate contact on the side of its channel; returns its diffusion's right edge"""
         drain, gate, source = nets
+        return self.chain(x, y, w, [source, (gate, l), drain], channel, down)
+
+    def chain(self, x, y, w, parts, channel, down, gap=SERIES_GAP, joined=False):
+        """gates side by side in one diffusion, contacted on the side of their channel. parts alternate nodes
+        (a net, or None for an uncontacted series node, which leaves gap between the gates) and gates (net, l).
+        Joined gates of one net share a poly bar and a single contact in its middle. Returns the right edge."""
+        nodes, gates = parts[0::2], parts[1::2]
         # short gates push the contact columns out, so that the gate's met1 clears theirs
-        offset = max(0.08, 0.32 - l / 2)
-        sd = offset + CONTACT + 0.11
-        right = x + 2 * sd + l
-        middle = x + sd + l / 2
-        self.box(DIFF, x, y, right, y + w)
-        if down:
-            self.box(POLY, x + sd, y - PAD, x + sd + l, y + w + 0.13)
-            contact = y - GATE_CONTACT - CONTACT
-        else:
-            self.box(POLY, x + sd, y - 0.13, x + sd + l, y + w + PAD)
-            contact = y + w + GATE_CONTACT
-        if l < 0.33:
-            self.box(POLY, middle - 0.165, contact - 0.05, middle + 0.165, contact + CONTACT + 0.08)
-        for column, net in ((x + 0.11 + CONTACT / 2, source), (right - 0.11 - CONTACT / 2, drain)):
+        offsets = [max(0.08, 0.32 - l / 2) for _, l in gates]
+        column = x + 0.11 + CONTACT / 2
+        span = self.contact_column(column, y, y + w)
+        self.terminal(nodes[0], column, span[down], channel)
+        left = column + CONTACT / 2 + offsets[0]
+        placed = []
+        for n, (net, l) in enumerate(gates):
+            placed.append((left, net, l))
+            right = left + l
+            if n + 1 == len(gates):
+                break
+            if nodes[n + 1] is None:
+                left = right + gap
+                continue
+            clear = max(offsets[n], offsets[n + 1])
+            column = right + clear + CONTACT / 2
             span = self.contact_column(column, y, y + w)
-            self.terminal(net, column, span[down], channel)
-        self.box(LICON, middle - CONTACT / 2, contact, middle + CONTACT / 2, contact + CONTACT)
-        self.box(NPC, middle - CONTACT / 2 - 0.1, contact - 0.1, middle + CONTACT / 2 + 0.1, contact + CONTACT + 0.1)
-        self.box(LI, middle - 0.165, contact - 0.08, middle + 0.165, contact + CONTACT + 0.08)
-        self.box(MCON, middle - CONTACT / 2, contact, middle + CONTACT / 2, contact + CONTACT)
-        self.terminal(gate, middle, contact + CONTACT + 0.06 if down else contact - 0.06, channel)
-        return right
+            self.terminal(nodes[n + 1], column, span[down], channel)
+            left = column + CONTACT / 2 + clear
+        column = right + offsets[-1] + CONTACT / 2
+        span = self.contact_column(column, y, y + w)
+        self.terminal(nodes[-1], column, span[down], channel)
+        end = column + CONTACT / 2 + 0.11
+        self.box(DIFF, x, y, end, y + w)
+
+        # gates
+        contact = y - GATE_CONTACT - CONTACT if down else y + w + GATE_CONTACT
+        for left, net, l in placed:
+            if down:
+                self.box(POLY, left, y - PAD, left + l, y + w + 0.13)
+            else:
+                self.box(POLY, left, y - 0.13, left + l, y + w + PAD)
+        if joined:
+            first, last = placed[0], placed[-1]
+            bar = (y - PAD, y - 0.15) if down else (y + w + 0.15, y + w + PAD)
+            self.box(POLY, first[0], bar[0], last[0] + last[2], bar[1])
+            contacts = [((first[0] + last[0] + last[2]) / 2, first[1])]
+        else:
+            contacts = []
+            for left, net, l in placed:
+                middle = left + l / 2
+                if l < 0.33:
+                    self.box(POLY, middle - 0.165, contact - 0.05, middle + 0.165, contact + CONTACT + 0.08)
+                contacts.append((middle, net))
+        for middle, net in contacts:
+            self.poly_contact(middle, contact + CONTACT / 2, 0.33)
+            self.terminal(net, middle, contact + CONTACT + 0.06 if down else contact - 0.06, channel)
+        return end
+
+    def poly_contact(self, x, y, li_height=0.21):
+        self.box(LICON, x - CONTACT / 2, y - CONTACT / 2, x + CONTACT / 2, y + CONTACT / 2)
+        self.box(NPC, x - CONTACT / 2 - 0.1, y - CONTACT / 2 - 0.1, x + CONTACT / 2 + 0.1, y + CONTACT / 2 + 0.1)
+        self.box(LI, x - 0.165, y - li_height / 2, x + 0.165, y + li_height / 2)
+        self.box(MCON, x - CONTACT / 2, y - CONTACT / 2, x + CONTACT / 2, y + CONTACT / 2)
+
+    def contact_row(self, x0, x1, y):
+        """licons, li, mcons and met1 across the end of a vertical diffusion, centred on y; returns the met1 box"""
+        count = max(1, int((x1 - x0 - 0.24 - CONTACT) / CONTACT_PITCH + 1e-9) + 1)
+        start = snap((x0 + x1 - (count - 1) * CONTACT_PITCH - CONTACT) / 2)
+        for n in range(count):
+            left = start + n * CONTACT_PITCH
+            self.box(LICON, left, y - CONTACT / 2, left + CONTACT, y + CONTACT / 2)
+        low, high = start - 0.08, start + (count - 1) * CONTACT_PITCH + CONTACT + 0.08
+        self.box(LI, low, y - 0.105, high, y + 0.105)
+        count = max(1, int((high - low - CONTACT) / MCON_PITCH + 1e-9) + 1)
+        start = snap((low + high - (count - 1) * MCON_PITCH - CONTACT) / 2)
+        for n in range(count):
+            self.box(MCON, start + n * MCON_PITCH, y - CONTACT / 2, start + n * MCON_PITCH + CONTACT, y + CONTACT / 2)
+        pad = (start - 0.06, y - 0.115, start + (count - 1) * MCON_PITCH + CONTACT + 0.06, y + 0.115)
+        self.box(MET1, *pad)
+        return pad
+
+    def upright(self, x, y, w, l, nets):
+        """a finger turned upright with its diffusion's bottom-left corner at (x, y): drain at the top, source at
+        the bottom, gate contact on the right at mid-height. Returns the met1 pads (x, y) of drain, gate and
+        source, and its length."""
+        finger = Drawing("finger", self.dry)
+        length = finger.mos(0.0, 0.0, w, l, nets, None, True)
+        turn = db.Trans(1, False, grid(x + w), grid(y))
+        for index in finger.layout.layer_indexes():
+            info = finger.layout.get_info(index)
+            target = self.layout.layer(info.layer, info.datatype)
+            for shape in finger.cell.shapes(index).each():
+                self.cell.shapes(target).insert(shape.box.transformed(turn))
+        pads = [(x + w / 2, y + length - 0.195), (x + w + 0.335, y + length / 2), (x + w / 2, y + 0.195)]
+        for px, py in pads:
+            self.box(MET1, px - 0.145, py - 0.145, px + 0.145, py + 0.145)
+        return pads, length
 
     def tap_column(self, x, y, height, net, channel, down):
         self.box(TAP, x, y, x + TAP_WIDTH, y + height)
@@ -134,9 +212,18 @@ class Drawing:
         self.terminal(net, x + TAP_WIDTH / 2, span[down], channel)
         return x + TAP_WIDTH
 
-    def tap_rail(self, x0, x1, y, net):
-        """a horizontal tap under met1 and met2 of its net"""
-        self.box(TAP, x0, y, x1, y + TAP_WIDTH)
+    def tap_strap(self, x, y0, y1, rail, abut=False):
+        """a tap column over y0..y1 whose met1 runs on to y = rail; abut takes the tap itself there too.
+        Returns the span of its contacts' met1."""
+        low, high = (min(y0, rail), max(y1, rail)) if abut else (y0, y1)
+        self.box(TAP, x, low, x + TAP_WIDTH, high)
+        middle = x + TAP_WIDTH / 2
+        span = self.contact_column(middle, y0, y1)
+        self.box(MET1, middle - STRIP / 2, min(span[0], rail), middle + STRIP / 2, max(span[1], rail))
+        return span
+
+    def tap_contacts(self, x0, x1, y):
+        """licons, li and mcons along a horizontal tap of TAP_WIDTH from y"""
         count = int((x1 - x0 - 0.24 - CONTACT) / CONTACT_PITCH) + 1
         start = (x0 + x1 - (count - 1) * CONTACT_PITCH - CONTACT) / 2
         for n in range(count):
@@ -146,6 +233,11 @@ class Drawing:
         start = (x0 + x1 - (count - 1) * MCON_PITCH - CONTACT) / 2
         for n in range(count):
             self.box(MCON, start + n * MCON_PITCH, y + 0.12, start + n * MCON_PITCH + CONTACT, y + 0.29)
+
+    def tap_rail(self, x0, x1, y, net):
+        """a horizontal tap under met1 and met2 of its net"""
+        self.box(TAP, x0, y, x1, y + TAP_WIDTH)
+        self.tap_contacts(x0, x1, y)
         self.box(MET1, x0, y, x1, y + TAP_WIDTH)
         count = int((x1 - x0 - 0.4 - 0.15) / 0.5) + 1
         start = (x0 + x1 - (count - 1) * 0.5 - 0.15) / 2

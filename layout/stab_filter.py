@@ -1,10 +1,8 @@
 import sys
 
-import klayout.db as db
-
-from primitives import (CONTACT, DIFF, LI, LICON, LVTN, MCON, MET1, MET1_LABEL, MET2, MET2_LABEL, MET3, MET3_LABEL,
-                        MET4, MIM_BOTTOM, NPC, NSDM, NWELL, PAD, POLY, PSDM, TAP, TAP_GAP, TAP_WIDTH, VIA1, VIA2, VIA3,
-                        Drawing, bound, grid, output_path, schematic_devices)
+from primitives import (CONTACT, GATE_CONTACT, LVTN, MET1, MET1_LABEL, MET2, MET2_LABEL, MET3, MET3_LABEL, MET4,
+                        MIM_BOTTOM, NSDM, NWELL, PAD, PSDM, STRIP, TAP, TAP_GAP, TAP_WIDTH, VIA1, VIA2, VIA3, Drawing,
+                        bound, output_path, schematic_devices)
 
 SCHEMATIC = "stab_filter"
 
@@ -39,7 +37,6 @@ MIM_CLEAR = 1.4
 RING_GAP = 0.8
 
 # routing, um
-STRIP = 0.26
 TRACK = 0.28
 TRACK_PITCH = 0.56
 RISER_PITCH = 0.6
@@ -120,44 +117,16 @@ def device(floor, x, y, w, l, nets, gate_side, reach, dry=False):
 
 
 def stack(floor, x, y, w, l, nets, below, channel):
-    """two gates in series on one diffusion, their gates joined by poly above it; the drain and the gate reach
-    the channel above, the source the ring below"""
+    """two gates in series on one diffusion under one poly bar; the drain and the gate reach the channel above,
+    the source the ring below"""
     drain, gate, source = nets
-    sd = 0.36
-    right = x + 2 * sd + 2 * l + STACK_GAP
-    first, second = x + sd, x + sd + l + STACK_GAP
-    floor.box(DIFF, x, y, right, y + w)
-    for start in (first, second):
-        floor.box(POLY, start, y - 0.13, start + l, y + w + PAD)
-    floor.box(POLY, first, y + w + 0.15, second + l, y + w + PAD)
-    middle = (x + right) / 2
-    contact = y + w + 0.25
-    floor.box(LICON, middle - CONTACT / 2, contact, middle + CONTACT / 2, contact + CONTACT)
-    floor.box(NPC, middle - CONTACT / 2 - 0.1, contact - 0.1, middle + CONTACT / 2 + 0.1, contact + CONTACT + 0.1)
-    floor.box(LI, middle - 0.165, contact - 0.08, middle + 0.165, contact + CONTACT + 0.08)
-    floor.box(MCON, middle - CONTACT / 2, contact, middle + CONTACT / 2, contact + CONTACT)
-    low, high = floor.drawing.contact_column(x + 0.195, y, y + w)
-    floor.drawing.contact_column(right - 0.195, y, y + w)
-    wires = [(drain, x + 0.195, low, high, channel), (gate, middle, contact - 0.06, contact + 0.23, channel),
+    parts = [drain, (gate, l), None, (gate, l), source]
+    right = floor.drawing.chain(x, y, w, parts, None, False, gap=STACK_GAP, joined=True)
+    low, high = column_span(y, w)
+    contact = y + w + GATE_CONTACT
+    wires = [(drain, x + 0.195, low, high, channel), (gate, (x + right) / 2, contact - 0.06, contact + 0.23, channel),
              (source, right - 0.195, low, high, below)]
     return right, wires
-
-
-def upright(floor, x, y, w, l, nets):
-    """a finger turned upright: drain at the top, source at the bottom, gate contact on the right at mid-height.
-    Returns the met1 pads (x, y) of drain, gate and source, and its length."""
-    finger = Drawing("finger")
-    length = finger.mos(0.0, 0.0, w, l, nets, None, True)
-    turn = db.Trans(1, False, grid(x + w), grid(y))
-    for index in finger.layout.layer_indexes():
-        info = finger.layout.get_info(index)
-        target = floor.drawing.layout.layer(info.layer, info.datatype)
-        for shape in finger.cell.shapes(index).each():
-            floor.drawing.cell.shapes(target).insert(shape.box.transformed(turn))
-    pads = [(x + w / 2, y + length - 0.195), (x + w + 0.335, y + length / 2), (x + w / 2, y + 0.195)]
-    for px, py in pads:
-        floor.box(MET1, px - 0.145, py - 0.145, px + 0.145, py + 0.145)
-    return pads, length
 
 
 def slide(floor, x, build):
@@ -248,9 +217,8 @@ def main():
     # row 1: fast-settle logic, pmos in its own well, then nmos
     x = left
     well = []
-    tap = floor.drawing.tap_column(x, row1, 0.84, "VDDA", None, False)
-    low, high = column_span(row1, 0.84)
-    floor.add([("VDDA", x + TAP_WIDTH / 2, low, high, lower)])
+    tap, wires = tie(floor, x, row1, 0.84, "VDDA", [lower], False)
+    floor.add(wires)
     implant(floor, NSDM, [(x, row1, tap, row1 + 0.84)])
     well.append((x, row1, tap, row1 + 0.84))
     x = tap + TAP_GAP
@@ -324,9 +292,8 @@ def main():
     # row 2, right: the replica with its tap, risers of h and nref, the f pair with dummies in its own well
     x = switch_end + GROUP_GAP
     w, l = size("XMR")
-    tap = floor.drawing.tap_column(x, row2, w, "VSS", None, False)
-    low, high = column_span(row2, w)
-    floor.add([("VSS", x + TAP_WIDTH / 2, low, high, loop)])
+    tap, wires = tie(floor, x, row2, w, "VSS", [loop], False)
+    floor.add(wires)
     implant(floor, PSDM, [(x, row2, tap, row2 + w)])
     x = tap + TAP_GAP
     diffs = []
@@ -343,9 +310,8 @@ def main():
     x += 0.9
     w, l = size("XMF")
     well = [(x, row2, x + TAP_WIDTH, row2 + w)]
-    tap = floor.drawing.tap_column(x, row2, w, "F", None, False)
-    low, high = column_span(row2, w)
-    floor.add([("F", x + TAP_WIDTH / 2, low, high, loop)])
+    tap, wires = tie(floor, x, row2, w, "F", [loop], False)
+    floor.add(wires)
     implant(floor, NSDM, well)
     x = tap + TAP_GAP
     diffs = []
@@ -366,6 +332,7 @@ def main():
 
     # uprights over the loop channel: the pseudo-resistor pair with dummies, then the vbp units in their well
     def uprights(x0, draw):
+        target = floor.drawing if draw else Drawing(dry=True)
         wires = []
         w, l = size("XMA")
         pitch = w + UPRIGHT_GAP
@@ -375,12 +342,7 @@ def main():
             drain, gate, source = dummy_nets or nets(name)
             # x at the top, the input side at the bottom
             turned = (source, gate, drain) if name != "dummy" else dummy_nets
-            xf = x0 + n * pitch
-            if draw:
-                pad, length = upright(floor, xf, row3, w, l, turned)
-            else:
-                length = 2 * (max(0.08, 0.32 - l / 2) + CONTACT + 0.11) + l
-                pad = [(xf + w / 2, row3 + length - 0.195), (xf + w + 0.335, row3 + length / 2), (xf + w / 2, row3 + 0.195)]
+            pad, length = target.upright(x0 + n * pitch, row3, w, l, turned)
             pads.append((name, turned, pad))
             wires.append((turned[2], pad[2][0], pad[2][1] - 0.145, pad[2][1] + 0.145, loop))
         if draw:
@@ -413,12 +375,7 @@ def main():
         pads = []
         for n, name in enumerate(names):
             drain, gate, source = nets(name)
-            xf = start + n * pitch
-            if draw:
-                pad, length = upright(floor, xf, row3, w, l, (source, gate, drain))
-            else:
-                length = 2 * (max(0.08, 0.32 - l / 2) + CONTACT + 0.11) + l
-                pad = [(xf + w / 2, row3 + length - 0.195), (xf + w + 0.335, row3 + length / 2), (xf + w / 2, row3 + 0.195)]
+            pad, length = target.upright(start + n * pitch, row3, w, l, (source, gate, drain))
             pads.append(pad)
             wires.append((drain, pad[2][0], pad[2][1] - 0.145, pad[2][1] + 0.145, loop))
         end = start + 3 * pitch + w
@@ -433,10 +390,8 @@ def main():
             rail = (start - 1.0, rail_y, end + 0.3, rail_y + TAP_WIDTH)
             floor.box(NSDM, start - 1.0 - 0.125, rail_y - 0.125, vdda_riser + 0.5 + 0.125, rail_y + TAP_WIDTH + 0.125)
             side = start - TAP_GAP - TAP_WIDTH
-            floor.drawing.tap_column(side, row3, length, "VDDA", None, False)
+            floor.drawing.tap_strap(side, row3, row3 + length, rail_y + 0.2)
             floor.box(NSDM, side - 0.125, row3 - 0.125, side + TAP_WIDTH + 0.125, rail_y)
-            floor.box(MET1, side + TAP_WIDTH / 2 - STRIP / 2, column_span(row3, length)[0],
-                      side + TAP_WIDTH / 2 + STRIP / 2, rail_y + 0.2)
             floor.box(NWELL, *bound(diffs + [rail, (side, row3, side, row3), (vdda_riser + 0.5, rail_y, vdda_riser + 0.5, rail_y)], 0.18))
             for pad in pads:
                 floor.box(MET1, pad[0][0] - STRIP / 2, pad[0][1], pad[0][0] + STRIP / 2, rail_y + 0.2)
@@ -497,7 +452,7 @@ def main():
         floor.box(MET1, *side)
         implant(floor, PSDM, [side])
     for y in (y0, y1 - TAP_WIDTH):
-        ring_row(floor, x0 + TAP_WIDTH, x1 - TAP_WIDTH, y)
+        floor.drawing.tap_contacts(x0 + TAP_WIDTH, x1 - TAP_WIDTH, y)
     for x in (x0, x1 - TAP_WIDTH):
         floor.drawing.contact_column(x + TAP_WIDTH / 2, y0 + TAP_WIDTH + 0.2, y1 - TAP_WIDTH - 0.2)
     floor.label(MET1_LABEL, "VSS", x0 + TAP_WIDTH / 2, (y0 + y1) / 2)
@@ -541,19 +496,6 @@ def main():
         sys.exit(f"ports without a label: {unlabelled}")
     floor.drawing.write(output_path(SCHEMATIC))
     return floor, (lower, loop)
-
-
-def ring_row(floor, x0, x1, y):
-    """licons, li and mcons along a horizontal side of the ring"""
-    count = int((x1 - x0 - 0.24 - CONTACT) / 0.34) + 1
-    start = (x0 + x1 - (count - 1) * 0.34 - CONTACT) / 2
-    for n in range(count):
-        floor.box(LICON, start + n * 0.34, y + 0.12, start + n * 0.34 + CONTACT, y + 0.29)
-    floor.box(LI, start - 0.08, y + 0.04, start + (count - 1) * 0.34 + CONTACT + 0.08, y + 0.37)
-    count = int((x1 - x0 - 0.4 - CONTACT) / 0.36) + 1
-    start = (x0 + x1 - (count - 1) * 0.36 - CONTACT) / 2
-    for n in range(count):
-        floor.box(MCON, start + n * 0.36, y + 0.12, start + n * 0.36 + CONTACT, y + 0.29)
 
 
 if __name__ == "__main__":

@@ -1,8 +1,7 @@
 import sys
 
-from primitives import (CONTACT, CONTACT_PITCH, DIFF, GATE_CONTACT, LI, LICON, MCON, MCON_PITCH, MET1, MET2, MET3,
-                        MET3_LABEL, NPC, NSDM, NWELL, PAD, POLY, PSDM, STRIP, TAP, TAP_GAP, TAP_WIDTH, VIA1, VIA2,
-                        Drawing, bound, output_path, schematic_devices)
+from primitives import (CONTACT, DIFF, MET1, MET2, MET3, MET3_LABEL, NSDM, NWELL, PAD, POLY, PSDM, STRIP, TAP_GAP,
+                        TAP_WIDTH, VIA1, VIA2, Drawing, bound, output_path, schematic_devices, snap)
 
 SCHEMATIC = "stab_thr"
 
@@ -11,7 +10,6 @@ PORTS = ["VDDA", "VSS", "IREF", "TRIM0", "TRIM1", "TRIM2", "TRIM_NEG", "PDA", "P
 
 # placement, um
 DEVICE_GAP = 0.8
-SERIES_GAP = 0.3
 COLUMN_GAP = 0.5
 TAB_CLEAR = 0.2
 WELL_CLEAR = 1.6
@@ -24,10 +22,6 @@ TRACK_PITCH = 0.5
 TRACK_END = 0.3
 SPINE = 0.4
 SPINE_PITCH = 0.8
-
-
-def snap(value):
-    return round(value * 200) / 200
 
 
 def fail(message):
@@ -43,78 +37,6 @@ def expect(device, name, model, bulk):
 
 
 # devices
-
-def chain(drawing, x, y, w, parts, channel, down):
-    """one diffusion with gates side by side, each gate contacted on the channel side.
-    parts alternate nodes (a net, or None for an uncontacted series node) and gates (net, l); returns the right edge"""
-    nodes, gates = parts[0::2], parts[1::2]
-    offsets = [max(0.08, 0.32 - l / 2) for _, l in gates]
-    column = x + 0.11 + CONTACT / 2
-    span = drawing.contact_column(column, y, y + w)
-    drawing.terminal(nodes[0], column, span[down], channel)
-    left = column + CONTACT / 2 + offsets[0]
-    placed = []
-    for n, (net, l) in enumerate(gates):
-        placed.append((left, net, l))
-        right = left + l
-        if n + 1 == len(gates):
-            break
-        if nodes[n + 1] is None:
-            left = right + SERIES_GAP
-            continue
-        clear = max(offsets[n], offsets[n + 1])
-        column = right + clear + CONTACT / 2
-        span = drawing.contact_column(column, y, y + w)
-        drawing.terminal(nodes[n + 1], column, span[down], channel)
-        left = column + CONTACT / 2 + clear
-    column = right + offsets[-1] + CONTACT / 2
-    span = drawing.contact_column(column, y, y + w)
-    drawing.terminal(nodes[-1], column, span[down], channel)
-    end = column + CONTACT / 2 + 0.11
-    drawing.box(DIFF, x, y, end, y + w)
-
-    for left, net, l in placed:
-        middle = left + l / 2
-        if down:
-            drawing.box(POLY, left, y - PAD, left + l, y + w + 0.13)
-            contact = y - GATE_CONTACT - CONTACT
-        else:
-            drawing.box(POLY, left, y - 0.13, left + l, y + w + PAD)
-            contact = y + w + GATE_CONTACT
-        if l < 0.33:
-            drawing.box(POLY, middle - 0.165, contact - 0.05, middle + 0.165, contact + CONTACT + 0.08)
-        drawing.box(LICON, middle - CONTACT / 2, contact, middle + CONTACT / 2, contact + CONTACT)
-        drawing.box(NPC, middle - CONTACT / 2 - 0.1, contact - 0.1, middle + CONTACT / 2 + 0.1, contact + CONTACT + 0.1)
-        drawing.box(LI, middle - 0.165, contact - 0.08, middle + 0.165, contact + CONTACT + 0.08)
-        drawing.box(MCON, middle - CONTACT / 2, contact, middle + CONTACT / 2, contact + CONTACT)
-        drawing.terminal(net, middle, contact + CONTACT + 0.06 if down else contact - 0.06, channel)
-    return end
-
-
-def contact_row(drawing, x0, x1, y):
-    """licons, li, mcons and met1 across a column end, centred on y; returns the met1 box"""
-    count = max(1, int((x1 - x0 - 0.24 - CONTACT) / CONTACT_PITCH + 1e-9) + 1)
-    start = snap((x0 + x1 - (count - 1) * CONTACT_PITCH - CONTACT) / 2)
-    for n in range(count):
-        left = start + n * CONTACT_PITCH
-        drawing.box(LICON, left, y - CONTACT / 2, left + CONTACT, y + CONTACT / 2)
-    low, high = start - 0.08, start + (count - 1) * CONTACT_PITCH + CONTACT + 0.08
-    drawing.box(LI, low, y - 0.105, high, y + 0.105)
-    count = max(1, int((high - low - CONTACT) / MCON_PITCH + 1e-9) + 1)
-    start = snap((low + high - (count - 1) * MCON_PITCH - CONTACT) / 2)
-    for n in range(count):
-        drawing.box(MCON, start + n * MCON_PITCH, y - CONTACT / 2, start + n * MCON_PITCH + CONTACT, y + CONTACT / 2)
-    pad = (start - 0.06, y - 0.115, start + (count - 1) * MCON_PITCH + CONTACT + 0.06, y + 0.115)
-    drawing.box(MET1, *pad)
-    return pad
-
-
-def poly_contact(drawing, x, y):
-    drawing.box(LICON, x - CONTACT / 2, y - CONTACT / 2, x + CONTACT / 2, y + CONTACT / 2)
-    drawing.box(NPC, x - CONTACT / 2 - 0.1, y - CONTACT / 2 - 0.1, x + CONTACT / 2 + 0.1, y + CONTACT / 2 + 0.1)
-    drawing.box(LI, x - 0.165, y - 0.105, x + 0.165, y + 0.105)
-    drawing.box(MCON, x - CONTACT / 2, y - CONTACT / 2, x + CONTACT / 2, y + CONTACT / 2)
-
 
 def column_array(drawing, x, y, columns, length, gate, channel, down, pmos, dummy_net):
     """vertical diffusion columns from y under one horizontal gate bar; the end columns are dummies on poly of
@@ -139,8 +61,8 @@ def column_array(drawing, x, y, columns, length, gate, channel, down, pmos, dumm
         left = lefts[n]
         middle = snap(left + w / 2)
         drawing.box(DIFF, left, y, left + w, y + height)
-        near_pad = contact_row(drawing, left, left + w, near_y)
-        far_pad = contact_row(drawing, left, left + w, far_y)
+        near_pad = drawing.contact_row(left, left + w, near_y)
+        far_pad = drawing.contact_row(left, left + w, far_y)
         if not dummy:
             drawing.terminal(near, middle, near_pad[3] if down else near_pad[1], channel)
             far.append((far_net, middle, far_pad))
@@ -149,7 +71,7 @@ def column_array(drawing, x, y, columns, length, gate, channel, down, pmos, dumm
         outer = snap(left - diff_clear - CONTACT / 2 if n == 0 else left + w + diff_clear + CONTACT / 2)
         centre = (bar[0] + bar[1]) / 2
         drawing.box(POLY, min(outer, middle) - 0.165, centre - 0.165, max(outer, middle) + 0.165, centre + 0.165)
-        poly_contact(drawing, outer, centre)
+        drawing.poly_contact(outer, centre)
         drawing.box(MET1, min(outer, middle) - 0.145, centre - 0.115, max(outer, middle) + 0.145, centre + 0.115)
         drawing.box(MET1, middle - STRIP / 2, min(near_pad[1], far_pad[1]), middle + STRIP / 2,
                     max(near_pad[3], far_pad[3]))
@@ -165,7 +87,7 @@ def column_array(drawing, x, y, columns, length, gate, channel, down, pmos, dumm
         contact = y + height + TAB_CLEAR + CONTACT / 2
         drawing.box(POLY, gap - 0.165, bar[1], gap + 0.165, contact + 0.165)
         attach = contact - CONTACT / 2 - 0.06
-    poly_contact(drawing, gap, contact)
+    drawing.poly_contact(gap, contact)
     drawing.terminal(gate, gap, attach, channel)
     drawing.box(PSDM if pmos else NSDM, x - 0.125, y - 0.125, right + 0.125, y + height + 0.125)
     return far, right, y + height + (TAB_CLEAR + CONTACT + 0.2 if not down else 0.0)
@@ -212,7 +134,7 @@ def row(drawing, starts, y, strips, channel, down, supply, rail_y):
     for start, (parts, w) in zip(starts, strips):
         x = max(x, start)
         first = len(drawing.terminals)
-        right = chain(drawing, x, y, w, parts, channel, down)
+        right = drawing.chain(x, y, w, parts, channel, down)
         kept = drawing.terminals[:first]
         for net, column, attach, index in drawing.terminals[first:]:
             if net == supply:
@@ -485,9 +407,7 @@ def main():
     pads, _, nmirror_top = column_array(drawing, mirror_x, mirror_y, nmirror, nl, nmirror_gate, 0, True, False, "VSS")
 
     # vss tap column beside the iref mirror, from the rail up, which also takes the mirror's sources
-    drawing.box(TAP, 0.0, base, TAP_WIDTH, nmirror_top)
-    span = drawing.contact_column(TAP_WIDTH / 2, base, nmirror_top)
-    drawing.box(MET1, TAP_WIDTH / 2 - STRIP / 2, rail_vss, TAP_WIDTH / 2 + STRIP / 2, span[1])
+    drawing.tap_strap(0.0, base, nmirror_top, rail_vss)
     drawing.box(PSDM, -0.125, rail_vss - 0.125, TAP_WIDTH + 0.125, nmirror_top + 0.125)
     top_pads = [pad for _, _, pad in pads]
     drawing.box(MET1, TAP_WIDTH / 2 - STRIP / 2, min(p[1] for p in top_pads), max(p[2] for p in top_pads),
@@ -521,9 +441,7 @@ def main():
     rail_strips(drawing, far, rail_top + TAP_WIDTH / 2)
 
     # the mirror is taller than the latch-up distance allows from one rail, so a well tap stands beside it
-    drawing.box(TAP, well_tap_x, pmirror_y, well_tap_x + TAP_WIDTH, rail_top)
-    span = drawing.contact_column(well_tap_x + TAP_WIDTH / 2, pmirror_y, unit_top)
-    drawing.box(MET1, well_tap_x + TAP_WIDTH / 2 - STRIP / 2, span[0], well_tap_x + TAP_WIDTH / 2 + STRIP / 2, rail_top)
+    drawing.tap_strap(well_tap_x, pmirror_y, unit_top, rail_top, abut=True)
     drawing.box(NSDM, well_tap_x - 0.125, pmirror_y - 0.125, well_tap_x + TAP_WIDTH + 0.125, rail_top + 0.125)
 
     # rails and wells
