@@ -254,3 +254,72 @@ drawn and extracted in every bench.
      - None. The case is one of the crossings.
      - Trim bench at the twelve crossings (doc/corners.rst): 12.17 mV above and 12.18 mV below code 0 at ss,
        1.62 V, 0 C, low R and C, which holds with 0.17 mV to spare.
+
+Review of the drawn core
+------------------------
+
+The first drawn core was reviewed by reading its netlists, benches, sign-off configurations and the layout
+script, and by runs at the crossings and under mismatch. Each case below names the run that closes it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 28
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run, and result
+   * - D1
+     - The bias start-up took 5.13 and 5.25 us in two of ten fixed-seed samples at ss_cold, against 5 us, and
+       4.35 us without mismatch at ff, 70 C, 1.62 V with high R and C.
+     - serious
+     - D1_FIX
+     - D1_RUN
+   * - D2
+     - The offset before trim was 3.10 mV sigma at thr_mv = 50 and 2.34 mV at 10 (30 samples, tt), so the 95 %
+       upper bound of sigma from 30 samples was about 3.97 mV, at the 4 mV limit.
+     - serious
+     - A breakdown by device (``make offset-parts``, doc/corners.rst) put the threshold-proportional part in the
+       PMOS mirror of stab_thr, which ran in moderate inversion. The mirror went to 1.75 x 14 um at the same gate
+       area, so it needs no slew aid, and the stage 1 diode loads and the stage 2 mirror grew 2.25 times at the
+       same W/L. A larger stage 1 pair was tried and dropped for its delay (doc/failures.rst).
+     - D2_RUN
+   * - D3
+     - benches/shift.sp printed linear_mv = 1 whatever its height, width and period.
+     - minor
+     - The deck carries height x width / period as a node voltage and prints it.
+     - ``signoff sim signoff/stab.toml shift --corner tt --at height=0.1 --at width=0.1u,0.3u,1u,2u --at
+       period=100u,10u``: linear_mv 0.1, 0.3, 1 and 2 mV at 10 kHz and 1, 3, 10 and 20 mV at 100 kHz.
+   * - D4
+     - On pulses much shorter than 2 us the model's baseline shift and the transistors' parted by a large
+       factor, and on 2 us pulses the model read 15 to 20 % high.
+     - serious
+     - D4_FIX
+     - D4_RUN
+   * - D5
+     - The crossings' configuration sat in signoff/, where CI must run every configuration whole.
+     - serious
+     - It moved to corners/crossings.toml, and ``make crossings`` runs it from there.
+     - CI runs every configuration in signoff/ with no exception (.ci/run).
+   * - D6
+     - Case S3 above called the running-clock case held at 53.1 nA, against the 50 nA limit.
+     - minor
+     - S3 now says that the case fails the limit and that only the rule of use covers it. Gating CLK with PD
+       ahead of the clock gate comes with the assembled macro.
+     - Reading of case S3.
+   * - D7
+     - The comments of stab_bias used ';' where every other block uses '$'.
+     - minor
+     - One style, '$', in every block.
+     - Reading of spice/stab_bias.spice.
+   * - D8
+     - Under mismatch at ss_cold, I_MAIN came within 0.5 % only 11.6 to 12.4 us after release, against 5.6 us
+       nominal, and the bench reference's IREF was still 1.9 % low at 12 us in one sample.
+     - serious, the bench
+     - The operating point fell back to a transient one in every mismatch sample at ss_cold, which left the
+       bench reference's 1030 um^2 mirror gate line unsettled, and that line settles over several microseconds.
+       Its mirror went to 17.5 x 7 um (doc/failures.rst).
+     - Start-up bench, ten fixed-seed samples at ss_cold (``signoff sim signoff/stab.toml startup --corner
+       ss_cold --samples 10``): IREF within 0.5 % 1.0 to 2.5 us after release, I_MAIN within 0.5 % 7.0 to 7.6 us
+       after it, against the fast-settle opening at 12.75 us. D8_RUN

@@ -64,6 +64,41 @@ Model bin of a wide line device
    One W = 8 device in place of two W = 4 units fell into another model bin and read 279 nA instead of 204 nA. Fix:
    repeated W = 4 instances.
 
+Start-up margin under mismatch
+   The start-up took 5.13 and 5.25 us in two of ten fixed-seed samples at ss_cold against 5 us (the start-up bench,
+   ``make mismatch``), and the aim was 4.5 us in ten samples at ss_cold, at ff_hot and at ff, 70 C, 1.62 V with
+   high R and C. With the bias drawn and R_B laid as twelve segments, the locked row itself read 5.15 us at
+   ss_cold without mismatch. Cause: in the late samples the bias had settled, and then a CMP edge during
+   fast-settle, where the comparator turns as I_MAIN comes up through its offset, put about 1 fC on VBN through
+   the overlap of the core's pull-down XMNO. VBN is inside the beta multiplier's loop and recovers with about
+   0.7 us, so the sink current left its 2 % band for a while. The slower I_MAIN of the long mirror (doc/corners.rst)
+   moved that edge into the settling window. A copy of the deck with XMNO's gate on an ideal copy of VBN read
+   3.67 us at ss_cold against 4.64 us (schematics). Fix: XMNO takes its gate from a diode of its own in the core,
+   fed by half a VBP unit (0.5 I_B more, about 0.2 uW). The row then read 4.07 us at ss_cold without mismatch on
+   the extracted blocks.
+
+   Attempts at the remaining margin, each ten fixed-seed samples at ss_cold with the worst settle_us (schematics
+   unless named):
+
+   - Before the fix above: the kick capacitor XCK at 10 x 10 um, 5.82 us; a 1 pF MIM from VBN to VSS, 5.88 us;
+     the VBP slew aid's switches moved above its VBN devices, 5.84 us; a separate VBN line for the other blocks with
+     its own branch of I_B, 5.48 us, and 4.89 to 8.9 us with 1 to 1.8 pF on the line and the kick ended by the
+     line; the best of these drawn and extracted, 5.50 us. None was kept.
+   - After the fix: the design as it stands, 4.11 us (4.64 us on the extracted blocks); XCK at 10 x 10 um,
+     4.07 us; XMS at 1 x 1 um, 4.11 us; XCA at 10 x 10 um, 5.22 us; XMR at W = 4, 2 and 16 um, 4.12, 4.12 and
+     4.59 us; a separate VBN line for the other blocks fed from VBP, 5.01 us, because the line then waits for VBP.
+     In every sample the sink on VBN was the last of the three currents to settle, so the kick does not set the
+     figure. None was kept.
+
+   The ten samples of the extracted blocks gave 3.78 to 4.64 us at ss_cold, 2.86 to 3.21 us at ff_hot and 4.13 to
+   4.67 us at ff, 70 C, 1.62 V with high R and C (``make mismatch``), so the 4.5 us aim stays open.
+
+Drawn bias
+   The KICK and ARM met3 islands came too close to the PDAB plate of the start-up capacitors (capm.11), fixed with
+   1.5 um of clearance. Mismatch samples of one seed moved between runs whenever another block changed, because
+   the draws follow the device order of the extracted netlists, so designs were compared on a fixed copy of the
+   loads.
+
 stab_thr
 --------
 

@@ -153,9 +153,9 @@ def plan(device):
     tail = units("XM1B", 2, "VSS", "nfet_01v8")
     sig, thr = units("XM1S", 2, "VSS", "nfet_01v8_lvt"), units("XM1T", 2, "VSS", "nfet_01v8_lvt")
     nmos = (tail[:1] + [dummy("XM1S", 2, "VSS"), sig[0], thr[0], thr[1], sig[1], dummy("XM1S", 2, "VSS")] + tail[1:]
-            + row(["XM2S", "XM2T", "XM2B", "XMND", "XMNO", "XMPD", "XMPT"], "VSS", "nfet_01v8"))
+            + row(["XM2S", "XM2T", "XM2B", "XMND", "XMNO", "XMNB", "XMPD", "XMPT"], "VSS", "nfet_01v8"))
     pmos = (row(["XLDS", "XLXS", "XLXT", "XLDT", "XP2M", "XP2O", "XMBD", "XMBO"], "VDDA", "pfet_01v8_lvt")
-            + row(["XMBT", "XMPU"], "VDDA", "pfet_01v8"))
+            + row(["XMBT", "XMPB", "XMPU"], "VDDA", "pfet_01v8"))
     source_sig, source_thr = units("XMIS", 2, "VDDA", "pfet_01v8"), units("XMIT", 2, "VDDA", "pfet_01v8")
     sources = [dummy("XMIS", 2, "VDDA"), source_sig[0], source_thr[0], source_thr[1], source_sig[1], dummy("XMIS", 2, "VDDA")]
     follower = []

@@ -39,7 +39,11 @@ XP2O stage2_out stage2_mirror VDDA VDDA sky130_fd_pr__pfet_01v8_lvt w=3 l=3 nf=1
 XMBT buffer_tail VBP VDDA VDDA sky130_fd_pr__pfet_01v8 w=6 l=4 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ 1.5 I_B limit
 XMBO CMP stage2_out buffer_tail VDDA sky130_fd_pr__pfet_01v8_lvt w=1 l=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ small switch
 XMBD buffer_dump stage2_mirror buffer_tail VDDA sky130_fd_pr__pfet_01v8_lvt w=8 l=0.5 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ wide, low source-gate drop
-XMNO CMP VBN VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 0.5 I_B pull-down
+* The pull-down's gate has a diode of its own, because through XMNO's overlap each CMP edge put about 1 fC on
+* VBN, inside the bias loop, and moved I_B by 3 to 5 % during fast-settle.
+XMNO CMP pull_bias VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 0.5 I_B pull-down
+XMNB pull_bias pull_bias VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ own diode, keeps CMP edges off VBN
+XMPB pull_bias VBP VDDA VDDA sky130_fd_pr__pfet_01v8 w=2 l=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ half a VBP unit
 XMND buffer_dump buffer_dump VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ dump diode, takes any share
 
 * power-down clamps
