@@ -101,3 +101,14 @@ ci:
 
 clean:
 	rm -rf build
+
+# baseline shift against hit width at tt, the shift bench beside the model, outside CI
+.PHONY: shift-widths
+WIDTHS := build/widths
+
+shift-widths: | seq layout
+	signoff sim signoff/stab.toml shift --corner tt --at height=0.1 --at width=0.1u,0.3u,1u,2u \
+		--at period=100u,10u -j 2 --out $(WIDTHS)/shift
+	signoff sim signoff/stab.toml model --corner tt --out $(WIDTHS)/model
+	$(PYTHON) -m stab.widths --transistor $(WIDTHS)/shift/spec/shift \
+		--params $(WIDTHS)/model/spec/model/tt/params.txt --out $(WIDTHS)/table

@@ -34,7 +34,8 @@ Cload_rest BASE_REST 0 40f
 
 .control
 save v(base) v(base_rest) v(linear)
-tran 20n 8.02m 0 200n
+* a 50 ns step limit, or the flat top of a 0.1 us hit is taken in one step
+tran 20n 8.02m 0 50n
 meas tran base_mean avg v(base) from=7.92m to=8.02m
 meas tran rest_mean avg v(base_rest) from=7.92m to=8.02m
 meas tran earlier_mean avg v(base) from=5.92m to=6.02m

@@ -464,3 +464,191 @@ Runs
      - ``signoff sim signoff/stab.toml chain --corner tt --out build/work/records/chain``
      - 2026-12-24
      - Transistors, extracted core (wake_us 14.75 us, errors 0 at thr_mv = 50)
+
+Baseline shift against hit width
+--------------------------------
+
+The model's filter carries the gate loop of the pseudo-resistor pair as well as its device table. Each edge of
+IN couples charge through the channel of XMA into GATE and, to a lesser degree, into X and BASE. The loop
+runs on units of about 20 nA and takes close to a microsecond to pull GATE back, and it sees X only through
+the follower node H, which lags X by about another microsecond. X shares about half of its capacitance with
+GATE, so X follows GATE while it recovers. A short hit therefore leaves GATE low after its falling edge, and
+X rises with GATE's return and hands part of that charge to BASE. During a long hit the loop lags X as X
+charges, so the pair's gate-source voltage falls and less charge reaches BASE than a device table taken with
+a settled loop gives. The first effect dominates hits below about 0.3 us, and the second dominates hits of
+1 us and more.
+
+Single 100 mV hits on the filter at tt show both effects. Over the rising edge GATE moves up by about 11 mV
+and X by 1.5 mV, over the falling edge both come back down, and GATE then recovers over 2 to 3 us. With the
+edge charge drawn off GATE and X by two controlled sources (13.9 fF and -3.25 fF times the slope of IN),
+BASE moves 1.8 uV after a 0.1 us hit instead of 3.3 uV, and 50.8 uV after a 2 us hit instead of 55.5 uV.
+Tying GATE to X through an ideal source does not give a usable fast loop, because the pair's channel charge
+then drives X far below VSS on the falling edge.
+
+Model parameters
+~~~~~~~~~~~~~~~~
+
+Every parameter comes from the filter's block runs (benches/model/filter_blocks.sp) at the corner. The
+steps are 2 ns long, and the shares and couplings are read 3 ns after a step ends, before the pair's current
+has moved any node. The tt values are those of the run that made the table below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Parameter
+     - Block run
+     - tt
+   * - c_x
+     - Current into X at 1 MHz with GATE held at its settled level
+     - 58.0 fF
+   * - x_gate_share
+     - dV(X) / dV(GATE) for a 10 mV step of GATE, X free
+     - 0.455
+   * - gate_x_share, h_x_share
+     - dV(GATE) / dV(X) and dV(H) / dV(X) for a 10 mV step of X, GATE free
+     - 0.400, 0.313
+   * - tau_follow
+     - Time for H to cover 1 - 1/e of the rest of that step
+     - 1.19 us
+   * - tau_loop
+     - Time for GATE to fall back to 1/e of its kick after a 50 mV step of IN, X and BASE held
+     - 0.844 us
+   * - gate_gain
+     - d ln(I) / dV(GATE) of one device 50 mV above X, from its current with GATE settled and 10 mV higher
+     - 24.1 /V
+   * - x_coupling, gate_coupling
+     - dV(X) / dV(IN) and dV(GATE) / dV(IN) for a 50 mV step of IN through 10 kOhm, all nodes free
+     - 0.0044, 0.153
+   * - base_coupling
+     - dV(BASE) / dV(IN) for the same step, scaled by C_F over C_F plus the core's follower gate
+     - 0.00130
+
+The model carries GATE as its excess over V(X) plus one replica gate-source voltage, and H as its lag behind
+X. The pair's current is the device table times exp(gate_gain times the excess). Over each time step the
+loop pulls the excess towards the lag by (1 - exp(-dt / tau_loop)), the lag decays by
+(1 - exp(-dt / tau_follow)), and X and GATE move together through their shared capacitance. Each step of IN
+adds x_coupling, gate_coupling and base_coupling times the step to X, GATE and BASE.
+
+The coupling is linear in the step. Steps from -200 to +200 mV were also measured. A rising step of 100 mV
+from rest moves GATE by 11.9 mV, not the 15.3 mV of the linear coupling, and a falling step of 100 mV moves
+it by 15.7 mV. A model that used that table read the 0.1 and 0.3 us hits 10 to 24 % low, because in the
+transistors the falling edge of a hit couples more than the table gives while GATE is still raised by the
+rising one. The linear coupling was kept.
+
+Model against transistors
+~~~~~~~~~~~~~~~~~~~~~~~~~
+
+``make shift-widths`` runs the transistor shift bench with 100 mV hits on the 0.3 V level at tt, the model
+bench at tt, and the model (model/shift_run.sv) under the same hits with the parameter file of that run.
+stab/widths.py reads both and writes the table. The transistors use the extracted filter. The bench averages
+BASE over the last 100 us of an 8 ms run against an undisturbed twin. The model's shift is taken by
+stab.shift.baseline_shift over the last quarter of a 10 ms train.
+
+.. list-table:: Baseline shift of 100 mV hits at tt
+   :header-rows: 1
+
+   * - Rate (kHz)
+     - Width (us)
+     - Linear (mV)
+     - Transistors (mV)
+     - Model (mV)
+     - Model / transistors
+   * - 10
+     - 0.1
+     - 0.1
+     - 0.0359
+     - 0.0361
+     - 1.005
+   * - 10
+     - 0.3
+     - 0.3
+     - 0.0997
+     - 0.1043
+     - 1.046
+   * - 10
+     - 1
+     - 1
+     - 0.3107
+     - 0.3241
+     - 1.043
+   * - 10
+     - 2
+     - 2
+     - 0.6156
+     - 0.6265
+     - 1.018
+   * - 100
+     - 0.1
+     - 1
+     - 0.3538
+     - 0.3479
+     - 0.983
+   * - 100
+     - 0.3
+     - 3
+     - 0.993
+     - 1.019
+     - 1.026
+   * - 100
+     - 1
+     - 10
+     - 3.087
+     - 3.265
+     - 1.058
+   * - 100
+     - 2
+     - 20
+     - 6.088
+     - 6.438
+     - 1.058
+
+The 50 mV, 2 us hits of the stretch rows at 10 kHz were run at each corner on both, with the shift bench still at
+its 200 ns step limit, which moved the 2 us figures of the table above by under 1 %.
+
+.. list-table:: Baseline shift of 50 mV, 2 us hits at 10 kHz
+   :header-rows: 1
+
+   * - Corner
+     - Transistors (mV)
+     - Model (mV)
+     - Model / transistors
+   * - tt
+     - 0.530
+     - 0.542
+     - 1.02
+   * - ss_cold
+     - 0.503
+     - 0.512
+     - 1.02
+   * - ff_hot
+     - 0.573
+     - 0.582
+     - 1.02
+
+The model lies within 6 % of the transistors at every width and rate, and reads 4 to 6 % high on 100 mV hits of
+0.3 to 2 us. The shift bench limits its time step to 50 ns. With the 200 ns limit that it had before, the flat top
+of a 0.1 us hit was taken in one step, and the bench read 0.068 and 0.380 mV for the 0.1 us hits, 1.9 and 1.1
+times the figures above.
+
+The records of the sections above were made before the model carried the gate loop and have not been run
+again.
+
+.. list-table:: Runs
+   :header-rows: 1
+
+   * - Run
+     - Command
+     - Date
+   * - Table, tt parameters
+     - ``make shift-widths``
+     - 2026-12-24
+   * - Stretch-row hits, transistors
+     - ``signoff sim signoff/stab.toml shift --corner tt,ss_cold,ff_hot -j 2 --out build/d4_work/final/shift_50mv``
+     - 2026-12-24
+   * - Stretch-row hits, model
+     - The model bench of the table at tt, and ``signoff sim signoff/stab.toml model --corner ss_cold --out
+       build/d4_work/final/model_ss_cold``, likewise for ff_hot
+     - 2026-12-24
+   * - Single hits and edge steps
+     - ngspice on scratch decks, not kept, with the extracted filter of an earlier shift run
+     - 2026-12-24

@@ -6,8 +6,9 @@ module shift_run;
 
   real vin;
   logic pd_a, fs, cmp;
-  real height, width, period, level, stop;
+  real height, width, period, level, stop, sample;
   int file;
+  bit inner;
 
   stab_analog_model analog (
     .vin     (vin),
@@ -26,6 +27,8 @@ module shift_run;
     if (!$value$plusargs("level=%f", level)) level = 0.3;
     if (!$value$plusargs("stop=%f", stop)) stop = 16e-3;
     if (!$value$plusargs("out=%s", path)) path = "base.txt";
+    if (!$value$plusargs("sample=%f", sample)) sample = 1e-6;
+    inner = $test$plusargs("inner");
     file = $fopen(path, "w");
     vin = level;
     pd_a = 1;
@@ -45,12 +48,15 @@ module shift_run;
     $finish;
   end
 
-  // BASE every microsecond once fast-settle has opened
+  // BASE every sample (1 us unless told) once fast-settle has opened, with X and GATE's excess under +inner
   initial begin
     #50000;
     forever begin
-      $fwrite(file, "%.9e %.9e\n", $realtime * 1e-9, analog.base);
-      #1000;
+      if (inner)
+        $fwrite(file, "%.9e %.9e %.9e %.9e\n", $realtime * 1e-9, analog.base, analog.x, analog.gate_excess);
+      else
+        $fwrite(file, "%.9e %.9e\n", $realtime * 1e-9, analog.base);
+      #(sample * 1e9);
     end
   end
 

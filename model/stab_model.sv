@@ -27,6 +27,17 @@ module stab_analog_model (
   real pedestal_base;
   real pedestal_x;
 
+  // gate loop and edge coupling
+  real x_gate_share;   // dV(X) / dV(GATE), GATE stepped, X free
+  real gate_x_share;   // dV(GATE) / dV(X), X stepped, GATE free
+  real h_x_share;      // dV(H) / dV(X), X stepped, GATE free
+  real tau_loop;       // GATE's return to 1/e of a kick, X held
+  real tau_follow;     // H covering 1 - 1/e of the rest of an X step
+  real gate_gain;      // d ln(I) / dV(GATE), one device
+  real x_coupling;     // dV(X) / dV(IN) over a fast 50 mV edge
+  real gate_coupling;  // dV(GATE) / dV(IN) over a fast 50 mV edge
+  real base_coupling;  // dV(BASE) / dV(IN) over a fast 50 mV edge, core load included
+
   // threshold
   real i_main;
   real i_pos [0:2];
@@ -47,6 +58,8 @@ module stab_analog_model (
   // state
   real base;
   real x;
+  real gate_excess;
+  real follower_lag;
   real threshold;
   real y;
   logic awake;
@@ -99,31 +112,59 @@ module stab_analog_model (
       for (int l = 0; l < LEVELS; l++)
         device_i[l*POINTS + k] = i_x * (1.0 - $exp(-device_v[k] / 0.026));
     end
-    c_x = 30e-15;
-    c_base = 5.10e-12;
-    r_fs = 3.8e3;
-    pedestal_base = -0.15e-3;
-    pedestal_x = -18.8e-3;
-    i_main = 249.8e-9;
+    c_x = 58.0e-15;
+    c_base = 5.36e-12;
+    r_fs = 3.81e3;
+    pedestal_base = -0.11e-3;
+    pedestal_x = -12.2e-3;
+    x_gate_share = 0.455;
+    gate_x_share = 0.400;
+    h_x_share = 0.313;
+    tau_loop = 0.844e-6;
+    tau_follow = 1.19e-6;
+    gate_gain = 24.1;
+    x_coupling = 4.4e-3;
+    gate_coupling = 0.153;
+    base_coupling = 1.30e-3;
+    i_main = 249.4e-9;
     for (int b = 0; b < 3; b++) begin
-      i_pos[b] = (1 << b) * 10.15e-9;
-      i_neg[b] = (1 << b) * 10.15e-9;
+      i_pos[b] = (1 << b) * 10.06e-9;
+      i_neg[b] = (1 << b) * 10.06e-9;
     end
     r_t = 199.9e3;
     r_s = 199.9e3;
-    v_offset = 0.60e-3;
-    t_delay = 92e-9;
-    tau = 198e-9;
-    clamp = 23.4e-3;
-    noise_rms = 0.215e-3;
+    v_offset = 0.54e-3;
+    t_delay = 108.5e-9;
+    tau = 211e-9;
+    clamp = 24.5e-3;
+    noise_rms = 0.199e-3;
     t_wake = 3.0e-6;
   endtask
 
-  // lines of "name value", tables as "name[index] value"; an unknown name stops the run
+  string loaded [$];
+
+  function automatic bit was_loaded(input string name);
+    foreach (loaded[n])
+      if (loaded[n] == name) return 1;
+    return 0;
+  endfunction
+
+  // lines of "name value", tables as "name[index] value"; an unknown, repeated or missing name stops the run
   task automatic load(input string path);
     int file, index, read;
     string name, key, digits;
     real value;
+    string required [$];
+    required = '{"c_x", "c_base", "r_fs", "pedestal_base", "pedestal_x", "x_gate_share", "gate_x_share",
+                 "h_x_share", "tau_loop", "tau_follow", "gate_gain", "x_coupling", "gate_coupling", "base_coupling",
+                 "i_main", "r_t", "r_s", "v_offset", "t_delay", "tau", "clamp", "noise_rms", "t_wake"};
+    for (int b = 0; b < 3; b++) begin
+      required.push_back($sformatf("i_pos[%0d]", b));
+      required.push_back($sformatf("i_neg[%0d]", b));
+    end
+    for (int l = 0; l < LEVELS; l++) required.push_back($sformatf("device_level[%0d]", l));
+    for (int k = 0; k < POINTS; k++) required.push_back($sformatf("device_v[%0d]", k));
+    for (int k = 0; k < LEVELS * POINTS; k++) required.push_back($sformatf("device_i[%0d]", k));
     file = $fopen(path, "r");
     if (file == 0) $fatal(1, "no parameter file %s", path);
     while (!$feof(file)) begin
@@ -146,6 +187,8 @@ module stab_analog_model (
           (key == "device_i" && (index < 0 || index >= LEVELS * POINTS)) ||
           ((key == "i_pos" || key == "i_neg") && (index < 0 || index > 2)))
         $fatal(1, "index out of range in %s of %s", name, path);
+      if (was_loaded(name)) $fatal(1, "%s given twice in %s", name, path);
+      loaded.push_back(name);
       if (key == "device_level") device_level[index] = value;
       else if (key == "device_v") device_v[index] = value;
       else if (key == "device_i") device_i[index] = value;
@@ -154,6 +197,15 @@ module stab_analog_model (
       else if (key == "r_fs") r_fs = value;
       else if (key == "pedestal_base") pedestal_base = value;
       else if (key == "pedestal_x") pedestal_x = value;
+      else if (key == "x_gate_share") x_gate_share = value;
+      else if (key == "gate_x_share") gate_x_share = value;
+      else if (key == "h_x_share") h_x_share = value;
+      else if (key == "tau_loop") tau_loop = value;
+      else if (key == "tau_follow") tau_follow = value;
+      else if (key == "gate_gain") gate_gain = value;
+      else if (key == "x_coupling") x_coupling = value;
+      else if (key == "gate_coupling") gate_coupling = value;
+      else if (key == "base_coupling") base_coupling = value;
       else if (key == "i_main") i_main = value;
       else if (key == "i_pos") i_pos[index] = value;
       else if (key == "i_neg") i_neg[index] = value;
@@ -168,6 +220,8 @@ module stab_analog_model (
       else $fatal(1, "unknown parameter %s in %s", name, path);
     end
     $fclose(file);
+    foreach (required[n])
+      if (!was_loaded(required[n])) $fatal(1, "no %s in %s", required[n], path);
     for (int k = 2; k < POINTS; k++)
       if ((device_v[k] - device_v[k-1]) - (device_v[1] - device_v[0]) > 1e-9 ||
           (device_v[1] - device_v[0]) - (device_v[k] - device_v[k-1]) > 1e-9)
@@ -187,25 +241,51 @@ module stab_analog_model (
     return i_t * r_t - i_ts * r_s;
   endfunction
 
-  // pair and C_F, with X's own charge
+  // Pair, X, GATE and C_F. GATE is carried as its excess over the level that the loop settles at, V(X) plus one
+  // replica gate-source voltage, and the pair's current grows as exp(gate_gain * excess) in weak inversion.
+  // The loop sees X only through H, which lags it. X and GATE share their capacitance, so the pair's charge
+  // and the loop's pull on GATE move both:
+  //   dV(X) - x_gate_share dV(GATE) = I dt / c_x
+  //   dV(GATE) - gate_x_share dV(X) = -(excess - lag) (1 - exp(-dt / tau_loop))
+  //   d lag = (h_x_share - 1) dV(X) - lag (1 - exp(-dt / tau_follow)), with lag = V(H) - V(X) from rest
   task automatic filter_step(input real h, input real v_in);
-    real left, step, i_a, i_b, rate;
+    real left, step, boost, i_a, i_b, loop, dx, dgate, rate, pull;
     int count;
     left = h;
     count = 0;
-    while (left > 0.0 && count < 10000) begin
-      i_a = device(v_in - x, x);
-      i_b = device(base - x, x);
+    while (left > 0.0 && count < 100000) begin
+      boost = $exp(gate_gain * gate_excess);
+      i_a = boost * device(v_in - x, x);
+      i_b = boost * device(base - x, x);
       step = left;
-      rate = ((i_a + i_b) / c_x > 0) ? (i_a + i_b) / c_x : -(i_a + i_b) / c_x;
+      rate = (i_a + i_b) / c_x / (1.0 - x_gate_share * gate_x_share);
+      if (rate < 0) rate = -rate;
+      pull = gate_excess - follower_lag;
+      rate = rate + ((pull > 0) ? pull : -pull) / tau_loop;
+      rate = rate + ((follower_lag > 0) ? follower_lag : -follower_lag) / tau_follow;
       if (rate * step > DV_STEP) step = DV_STEP / rate;
       rate = (i_b / c_base > 0) ? i_b / c_base : -i_b / c_base;
       if (rate * step > DV_STEP) step = DV_STEP / rate;
-      x += (i_a + i_b) / c_x * step;
+      loop = -pull * (1.0 - $exp(-step / tau_loop));
+      dx = ((i_a + i_b) / c_x * step + x_gate_share * loop) / (1.0 - x_gate_share * gate_x_share);
+      dgate = loop + gate_x_share * dx;
+      x += dx;
+      gate_excess += dgate - dx;
+      follower_lag += (h_x_share - 1.0) * dx - follower_lag * (1.0 - $exp(-step / tau_follow));
       base -= i_b / c_base * step;
       left -= step;
       count++;
     end
+  endtask
+
+  // The charge that an edge of IN couples through the pair is taken as linear in the edge, at its slope over
+  // a 50 mV step. Measured steps of other sizes give a smaller kick on large rising edges, but a table of them
+  // misses the stronger falling edge that follows an elevated GATE and reads short hits far lower.
+  task automatic edge_coupling(input real delta);
+    x += x_coupling * delta;
+    gate_excess += (gate_coupling - x_coupling) * delta;
+    follower_lag += (h_x_share - 1.0) * x_coupling * delta;
+    base += base_coupling * delta;
   endtask
 
   // comparator: a first-order front end of time constant tau, limited at +-clamp, then a fixed delay
@@ -225,6 +305,8 @@ module stab_analog_model (
     if ($test$plusargs("quiet")) noise_rms = 0.0;
     base = vin;
     x = vin;
+    gate_excess = 0.0;
+    follower_lag = 0.0;
     y = -clamp;
     awake = 0;
     decision = 0;
@@ -275,9 +357,13 @@ module stab_analog_model (
       if (pd_held !== 1'b0) begin
         base = v_held;
         x = v_held;
+        gate_excess = 0.0;
+        follower_lag = 0.0;
       end else if (fs_held !== 1'b0) begin
         base = v_held + (base - v_held) * $exp(-h / (r_fs * c_base));
         x = v_held;
+        gate_excess = 0.0;
+        follower_lag = 0.0;
       end else
         filter_step(h, v_held);
       comparator_step(h, v_held);
@@ -287,6 +373,8 @@ module stab_analog_model (
         base += pedestal_base;
         x += pedestal_x;
       end
+      if (pd_held === 1'b0 && fs_held === 1'b0 && pd_a === 1'b0 && fs === 1'b0 && vin != v_held)
+        edge_coupling(vin - v_held);
       v_held = vin;
       pd_held = pd_a;
       fs_held = fs;

@@ -19,6 +19,8 @@ LEAF_CELLS = {"stab_bias", "stab_filter", "stab_thr", "stab_core", "stab_seq"}
 LEVELS = ("0.2", "0.35", "0.5")
 OVERDRIVES_MV = (2, 5, 10, 20, 50, 100)
 T_RELEASE = 1e-6
+LOOP = ("x_gate_share", "gate_x_share", "h_x_share", "tau_loop", "tau_follow", "gate_gain", "x_coupling",
+        "gate_coupling", "base_coupling_filter")
 LINE = re.compile(r"^\s*(\w+)\s*=\s*(\S+)\s*$")
 
 
@@ -81,9 +83,23 @@ def filter_parameters(folder, log):
             if level_index == 0:
                 params[f"device_v[{k}]"] = v
             params[f"device_i[{level_index * 81 + k}]"] = i
-    for name in ("c_x", "c_base_filter", "r_fs", "pedestal_base", "pedestal_x"):
+    for name in ("c_x", "c_base_filter", "r_fs", "pedestal_base", "pedestal_x") + LOOP:
         params[name] = printed(log, name)
+    checked_loop(params)
     return params
+
+
+def checked_loop(params):
+    """The gate loop's block figures must describe a stable loop of shared capacitance, or the model would run away."""
+    for name in ("c_x", "tau_loop", "tau_follow", "gate_gain"):
+        if not params[name] > 0:
+            raise ValueError(f"{name} = {params[name]} is not positive")
+    for name in ("x_gate_share", "gate_x_share", "h_x_share"):
+        if not 0 <= params[name] < 1:
+            raise ValueError(f"{name} = {params[name]} lies outside 0 to 1")
+    for name in ("x_coupling", "gate_coupling", "base_coupling_filter"):
+        if not abs(params[name]) < 1:
+            raise ValueError(f"{name} = {params[name]} couples more than the edge itself")
 
 
 def threshold_parameters(folder, log):
@@ -137,9 +153,17 @@ def pair_conductance(folder):
     return float(np.polyfit(volts[near], current[near], 1)[0])
 
 
+def combine_base(params):
+    """BASE carries the core's follower gate as well as C_F, so the edge's charge onto BASE is shared over both."""
+    filter_only = params.pop("c_base_filter")
+    params["c_base"] = filter_only + params.pop("c_base_core")
+    params["base_coupling"] = params.pop("base_coupling_filter") * filter_only / params["c_base"]
+
+
 def write_parameters(path, params):
-    order = ["c_x", "c_base", "r_fs", "pedestal_base", "pedestal_x", "i_main", "r_t", "r_s", "v_offset",
-             "t_delay", "tau", "clamp", "noise_rms", "t_wake"]
+    order = ["c_x", "c_base", "r_fs", "pedestal_base", "pedestal_x", "x_gate_share", "gate_x_share", "h_x_share",
+             "tau_loop", "tau_follow", "gate_gain", "x_coupling", "gate_coupling", "base_coupling", "i_main", "r_t",
+             "r_s", "v_offset", "t_delay", "tau", "clamp", "noise_rms", "t_wake"]
     lines = [f"{name} {params[name]:.9e}" for name in order]
     lines += [f"{name} {value:.9e}" for name, value in params.items() if "[" in name]
     path.write_text("\n".join(lines) + "\n")
@@ -190,7 +214,7 @@ def main(argv=None):
     params = filter_parameters(folder / "filter", logs["filter"])
     threshold, delays = threshold_parameters(folder / "threshold", logs["threshold"])
     params.update(threshold)
-    params["c_base"] = params.pop("c_base_filter") + params.pop("c_base_core")
+    combine_base(params)
     params["noise_rms"] = printed(logs["noise"], "in_rms_uv") * 1e-6
     parameter_file = folder / "params.txt"
     write_parameters(parameter_file, params)

@@ -1,7 +1,7 @@
 import numpy as np
 import pytest
 
-from stab.model import delay_curve, printed, threshold_error, threshold_parameters
+from stab.model import combine_base, delay_curve, filter_parameters, printed, threshold_error, threshold_parameters
 
 R_T = 200e3
 UNIT = 10e-9
@@ -80,3 +80,52 @@ def test_threshold_error_needs_every_code():
     model = {code: value for code, value in transistor.items() if code != 7}
     with pytest.raises(ValueError, match="model"):
         threshold_error(model, transistor)
+
+
+LOOP_LOG = {"c_x": 5.8e-14, "c_base_filter": 5.32e-12, "r_fs": 3.8e3, "pedestal_base": -1.1e-4, "pedestal_x": -1.2e-2,
+            "x_gate_share": 0.456, "gate_x_share": 0.400, "h_x_share": 0.313, "tau_loop": 8.37e-7,
+            "tau_follow": 1.19e-6, "gate_gain": 24.05,
+            "x_coupling": 4.4e-3, "gate_coupling": 0.153, "base_coupling_filter": 1.31e-3}
+
+
+def write_filter(folder, figures=LOOP_LOG):
+    for level in ("0.2", "0.35", "0.5"):
+        sweep = float(level) + np.linspace(-0.2, 0.2, 81)
+        current = 3e-10 * (1 - np.exp(-(sweep - float(level)) / 0.026))
+        (folder / f"device_{level}").write_text(" v-sweep device_v device_i\n" + "".join(
+            f"{s:.7e} {s - float(level):.7e} {i:.7e}\n" for s, i in zip(sweep, current)))
+    return "".join(f"{name} = {value:.7e}\n" for name, value in figures.items())
+
+
+def test_filter_parameters_give_back_the_loop_figures(tmp_path):
+    params = filter_parameters(tmp_path, write_filter(tmp_path))
+    for name, value in LOOP_LOG.items():
+        assert params[name] == pytest.approx(value)
+    assert params["device_i[81]"] == pytest.approx(3e-10 * (1 - np.exp(0.2 / 0.026)))
+
+
+@pytest.mark.parametrize("name", ["tau_loop", "tau_follow", "gate_gain", "h_x_share", "base_coupling_filter"])
+def test_missing_loop_figure_fails(tmp_path, name):
+    figures = {key: value for key, value in LOOP_LOG.items() if key != name}
+    with pytest.raises(ValueError, match=name):
+        filter_parameters(tmp_path, write_filter(tmp_path, figures))
+
+
+@pytest.mark.parametrize("name, value", [("tau_loop", -8e-7), ("tau_follow", 0.0), ("gate_gain", 0.0),
+                                         ("x_gate_share", 1.2), ("h_x_share", -0.1), ("gate_x_share", float("nan")),
+                                         ("gate_coupling", 1.5)])
+def test_garbled_loop_figure_fails(tmp_path, name, value):
+    with pytest.raises(ValueError, match=name):
+        filter_parameters(tmp_path, write_filter(tmp_path, {**LOOP_LOG, name: value}))
+
+
+def test_unparsed_loop_figure_fails(tmp_path):
+    log = write_filter(tmp_path).replace("tau_loop = 8.3700000e-07", "tau_loop = failed")
+    with pytest.raises(ValueError):
+        filter_parameters(tmp_path, log)
+
+
+def test_base_coupling_is_shared_with_the_core_load():
+    params = {"c_base_filter": 5.0e-12, "c_base_core": 5.0e-12, "base_coupling_filter": 2e-3}
+    combine_base(params)
+    assert params == pytest.approx({"c_base": 10e-12, "base_coupling": 1e-3})
