@@ -245,6 +245,20 @@ Baseline shift at 10 kHz below the stretch window
 Benches
 -------
 
+Operating point lost at ss_cold with the drawn blocks
+   With every leaf drawn, the whole sign-off run of signoff/stab.toml found its operating point only by ngspice's
+   transient fallback in seven runs at ss_cold (chain at thr_mv = 50, level, trim, startup and headroom), which
+   the project's check of the logs fails. The first operating point of a deck mostly converged, and the ones after
+   a reset, which start from the awake state of the run before, did not. Shuffling the order of the threshold
+   block's devices in its schematic turned the fallback on and off, so the power-down state was numerically
+   marginal rather than wrong: at 0 C the follower sources, the stage 1 nodes and the trim units' drains rest on
+   leakage currents far below a femtoampere. Pulling both follower sources to ground in power-down made it worse
+   (seven of seven, and the start-up rose to 5.76 us), and itl1, itl2, gminsteps and srcsteps did not help. Fix:
+   ``rshunt=1e15`` in every configuration's options, 1 fS from each node to ground, the same order as the gmin
+   that already stands across each junction. On BASE, whose pseudo-resistor has about 5 nS at rest, it moves the
+   level by about 70 nV. The five benches at ss_cold then found every operating point by gmin stepping, with
+   their rows moved by at most 0.1 mV and 0.03 us.
+
 Chain figures computed by .meas param failed
    The chain's power, power-down and hit-recovery figures printed once and then as failed. Cause: ngspice runs the
    deck's .meas lines again after a .control section ends, when the param measures no longer find their inputs.
