@@ -28,6 +28,11 @@ layout: $(LAYOUTS)
 build/gds/%.gds: layout/%.py layout/primitives.py spice/%.spice
 	$(PYTHON) layout/$*.py
 
+# the datasheet's pictures of the drawn leaves
+.PHONY: layout-png
+layout-png: layout
+	for cell in $(patsubst build/gds/%.gds,%,$(LAYOUTS)); do $(PYTHON) scripts/layout_png.py $$cell; done
+
 test: seq
 	$(PYTHON) -m pytest -q tests
 

@@ -274,8 +274,14 @@ script, and by runs at the crossings and under mismatch. Each case below names t
      - The bias start-up took 5.13 and 5.25 us in two of ten fixed-seed samples at ss_cold, against 5 us, and
        4.35 us without mismatch at ff, 70 C, 1.62 V with high R and C.
      - serious
-     - D1_FIX
-     - D1_RUN
+     - The kick was found not to set the figure. In the late samples the bias had settled when a CMP edge during
+       fast-settle put about 1 fC on VBN through the core's pull-down, inside the bias loop. The pull-down now has
+       a diode of its own. Stronger kicks, a separate VBN line and line capacitors were tried and not kept
+       (doc/failures.rst).
+     - ``make mismatch``, start-up bench with every leaf extracted, ten fixed-seed samples each: 3.83 to 4.40 us at
+       ss_cold, 2.86 to 3.23 us at ff_hot and 4.15 to 4.67 us at ff, 70 C, 1.62 V, high R and C, two samples there
+       over 4.5 us. The 5 us row holds in every sample, and the 4.5 us aim is missed at that crossing, so the case
+       stays on signoff/pending as startup_mismatch.
    * - D2
      - The offset before trim was 3.10 mV sigma at thr_mv = 50 and 2.34 mV at 10 (30 samples, tt), so the 95 %
        upper bound of sigma from 30 samples was about 3.97 mV, at the 4 mV limit.
@@ -295,8 +301,14 @@ script, and by runs at the crossings and under mismatch. Each case below names t
      - On pulses much shorter than 2 us the model's baseline shift and the transistors' parted by a large
        factor, and on 2 us pulses the model read 15 to 20 % high.
      - serious
-     - D4_FIX
-     - D4_RUN
+     - The mechanism is in the gate loop: each edge of IN couples through XMA's channel into GATE (about 15 % of
+       the step at tt), and the loop, which sees X only through H, takes about 0.8 and 1.2 us to answer. The model
+       now carries GATE's excess over X and H's lag behind it, with shares, time constants and edge couplings that
+       new block runs of benches/model/filter_blocks.sp measure at each corner (doc/records.rst). The shift
+       bench's step limit went from 200 to 50 ns, because its 0.1 us figures were set by the step.
+     - ``make shift-widths`` (tt, 100 mV hits, extracted filter): model over transistors 1.005, 1.046, 1.043 and
+       1.018 at 0.1, 0.3, 1 and 2 us at 10 kHz, and 0.983, 1.026, 1.058 and 1.058 at 100 kHz. For the stretch
+       row's hits the model reads 2 % high at every corner, against about 18 % before.
    * - D5
      - The crossings' configuration sat in signoff/, where CI must run every configuration whole.
      - serious
@@ -323,3 +335,28 @@ script, and by runs at the crossings and under mismatch. Each case below names t
      - Start-up bench, ten fixed-seed samples at ss_cold (``signoff sim signoff/stab.toml startup --corner
        ss_cold --samples 10``): IREF within 0.5 % 1.0 to 2.5 us after release, I_MAIN within 0.5 % 7.0 to 7.6 us
        after it, against the fast-settle opening at 12.75 us. D8_RUN
+
+Review of the drawn-macro plan
+------------------------------
+
+The plan's section on the drawn macro was read by one reviewer before it was built (five findings, M1 to M5). The
+cases are listed here as their parts are built. M1 to M3 belong to the assembled macro, and M4 to the
+multi-channel macro, none of which is built yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 28
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run, and result
+   * - M5
+     - Every new configuration was expected to fail the lock check, CI took 1530 s against about 30 minutes, and
+       the crossings' configuration sat in signoff/, where CI runs every configuration whole.
+     - partly wrong, partly serious
+     - The leaves' configurations carry rows of their own at the lock's three corners and pass the lock check.
+       The crossings moved to corners/crossings.toml. The six-unit trim fault and the start-up fault aim at the
+       leaves' own rows, and .ci/run prints the wall time of each stage and configuration.
+     - M5_RUN

@@ -90,8 +90,9 @@ Start-up margin under mismatch
      In every sample the sink on VBN was the last of the three currents to settle, so the kick does not set the
      figure. None was kept.
 
-   The ten samples of the extracted blocks gave 3.78 to 4.64 us at ss_cold, 2.86 to 3.21 us at ff_hot and 4.13 to
-   4.67 us at ff, 70 C, 1.62 V with high R and C (``make mismatch``), so the 4.5 us aim stays open.
+   The ten samples of the extracted blocks gave 3.83 to 4.40 us at ss_cold, 2.86 to 3.23 us at ff_hot and 4.15 to
+   4.67 us at ff, 70 C, 1.62 V with high R and C, two of them over 4.5 us (``make mismatch``, with the pull-down's
+   diode at 4 x 8 um, see the core's delay below), so the 4.5 us aim stays open at that crossing.
 
 Drawn bias
    The KICK and ARM met3 islands came too close to the PDAB plate of the start-up capacitors (capm.11), fixed with
@@ -373,6 +374,16 @@ Offset before trim of 3.10 mV at a 50 mV threshold
    headroom row at ss_cold fell from 240 to 157 mV above the source's knee, once the headroom bench's replica of
    the mirror was given the new size (it still had the old one at first and read 245 mV), and I_MAIN came within 0.5 % 7.1 us after release at ss_cold (start-up
    bench), against 5.6 us before, because the long mirror has less transconductance on the same gate.
+
+Delay of 441 ns at ss_cold after the pull-down's own diode
+   The first clean-clone run with every leaf drawn gave propagation_delay 395, 441 and 350 ns (tt, ss_cold, ff_hot)
+   and the core alone 385, 429 and 341 ns. Cause: the pull-down's gate node, a 2 x 4 um diode, was small, so each
+   rising CMP edge lifted it through XMNO's overlap by about 12 mV and the pull-down fought the edge. The core's
+   schematic at ss_cold gave 296 ns against 279 ns with the gate on VBN, 279 ns with the diode at 8 x 16 um and
+   282 ns at 4 x 8 um. Fix: the diode at 4 x 8 um, which charges in about 2.5 us after release. The core alone
+   then gave 370, 410 and 329 ns and the delay bench 339 to 423 ns. The rest of the rise against 331 to 376 ns
+   before this round comes from the larger stage 1 loads and stage 2 mirror (offset, above) and from the extracted
+   wiring of the threshold block on T_THR and T_SIG.
 
 Drawn filter
 ------------

@@ -42,7 +42,7 @@ XMBD buffer_dump stage2_mirror buffer_tail VDDA sky130_fd_pr__pfet_01v8_lvt w=8 
 * The pull-down's gate has a diode of its own, because through XMNO's overlap each CMP edge put about 1 fC on
 * VBN, inside the bias loop, and moved I_B by 3 to 5 % during fast-settle.
 XMNO CMP pull_bias VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 0.5 I_B pull-down
-XMNB pull_bias pull_bias VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ own diode, keeps CMP edges off VBN
+XMNB pull_bias pull_bias VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=8 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ own diode, area holds it against CMP edges
 XMPB pull_bias VBP VDDA VDDA sky130_fd_pr__pfet_01v8 w=2 l=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ half a VBP unit
 XMND buffer_dump buffer_dump VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ dump diode, takes any share
 

@@ -19,10 +19,10 @@ wake-up time, and the whole macro draws 7.36 uW at the typical corner with a 50 
 
 | block | file | contents |
 |---|---|---|
-| stab_bias | spice/stab_bias.spice | weak-inversion beta multiplier, capacitor-kicked start-up, power-down cut, VDDA rebuffer of PD |
-| stab_filter | spice/stab_filter.spice | anti-series long-channel NMOS pseudo-resistor whose gate a replica loop holds above the common source X, 5 pF MIM C_F, fast-settle switch that also ties X to IN |
-| stab_thr | spice/stab_thr.spice | IREF mirror to I_MAIN and I_BAL, seven steered trim unit pairs, static control rebuffers |
-| stab_core | spice/stab_core.spice, layout/stab_core.py | followers MFS and MFA, R_S and R_T, two-stage comparator with a current-steered output buffer; drawn by layout/stab_core.py (79.5 x 113 um) and simulated extracted |
+| stab_bias | spice/stab_bias.spice, layout/stab_bias.py | weak-inversion beta multiplier, capacitor-kicked start-up, power-down cut, VDDA rebuffer of PD |
+| stab_filter | spice/stab_filter.spice, layout/stab_filter.py | anti-series long-channel NMOS pseudo-resistor whose gate a replica loop holds above the common source X, 5 pF MIM C_F over the devices, fast-settle switch that also ties X to IN |
+| stab_thr | spice/stab_thr.spice, layout/stab_thr.py | IREF mirror to I_MAIN and I_BAL, seven steered trim unit pairs, static control rebuffers |
+| stab_core | spice/stab_core.spice, layout/stab_core.py | followers MFS and MFA, R_S and R_T, two-stage comparator with a current-steered output buffer |
 | stab_seq | rtl/stab_seq.sv | wake-up sequencer, synthesised to sky130_fd_sc_hd by syn/stab_seq.tcl |
 | stab_analog, stab | spice/stab_analog.spice, spice/stab.spice | hierarchy |
 | model | model/stab_model.sv, stab/model.py | real-number model of the macro with the sequencer's RTL, built from block runs at each corner (benches/model) |
@@ -142,16 +142,19 @@ and the tests:
 
     make test
 
-`make layout` draws the core into build/gds/stab_core.gds, and every bench then simulates its extraction.
+`make layout` draws the four analog leaves into build/gds/ (layout/primitives.py holds the kit primitives that
+their scripts share), and every bench then simulates their extraction.
 `make sim-BENCH CORNER=ss_cold` runs one bench (chain, delay, level, offset, trim, startup, filter, shift) at one
 corner (`ARGS="--at NAME=VALUE"` sets a deck parameter, such as the review cases a_open and clk_in_pd of the chain),
-`make signoff` the whole sign-off of signoff/stab.toml and signoff/stab_core.toml, `make crossings` the blocks'
+`make signoff` the whole sign-off of every configuration in signoff/, `make crossings` the blocks'
 shortest benches at the crossings of the ranges, `make mismatch` the fixed-seed mismatch of the start-up and the
 chain, and `make ci` the continuous-integration script. The crossings and the mismatch run outside CI, and their
 results are kept in doc/corners.rst. `make logic`, `make reset` and `make flow` run the sequencer's logic bench,
 its reset test and its OpenROAD flow. `make records` builds the model's parameter files at the three corners
 (build/model) and runs the long records on the model, whose results are kept in doc/records.rst, `make
-fs-opening` the hit at the fast-settle opening on the model, and `make curves` the datasheet's curves. Open items stand in signoff/pending. Design failures and their fixes are kept in
+fs-opening` the hit at the fast-settle opening on the model, `make shift-widths` the baseline shift against hit
+width on the model and the transistors, `make offset-parts` the offset before trim by device, `make curves`
+the datasheet's curves and `make layout-png` the pictures of the drawn leaves. Open items stand in signoff/pending. Design failures and their fixes are kept in
 doc/failures.rst, and the reviews of the plan and of the circuits in doc/design_review.rst.
 
 The continuous-integration script took 1602 s on 8 cores in a fresh clone with an empty HOME on 2026-12-24,
