@@ -125,6 +125,26 @@ The bias start-up misses its 5 us in two of ten samples at ss_cold, so the case 
 mismatch at ss_cold I_MAIN takes about 12 us to come within 0.5 %, against 5.6 us at the nominal corner, which
 leaves about 1 us before fast-settle ends. The chain samples still woke with the threshold within 1 mV.
 
+With every leaf drawn and extracted, the start-up lines of ``make mismatch`` ran again on 2026-12-25 on the design
+of commit 803cfef, now with ten samples at ff, 70 C, 1.62 V and high R and C as well. The chain's samples were not
+run again.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - ss_cold
+     - ff_hot
+     - ff, 70 C, 1.62 V, high R and C
+   * - startup.settle_us (aim 4.5 us, limit 5 us)
+     - 3.83 to 4.40 us
+     - 2.86 to 3.23 us
+     - 4.15 to 4.67 us, two samples over 4.5 us
+   * - I_MAIN within 0.5 % after release, IREF = 50 nA
+     - 7.5 to 8.3 us
+     - 5.9 to 6.4 us
+     - 7.5 to 8.2 us
+
 Offset before trim by device
 ----------------------------
 

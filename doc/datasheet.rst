@@ -159,12 +159,13 @@ Electrical characteristics
 --------------------------
 
 Every figure below comes from one whole sign-off run, the continuous-integration script (``.ci/run``) in a fresh
-clone of commit 1e5d458 on 2026-12-24, which ran ``signoff run`` on signoff/stab.toml and signoff/stab_core.toml
-and ended both in SIGNOFF PASS, unless its line names another run. The corners
-are tt (1.8 V, 27 C), ss_cold (1.62 V, 0 C, high R and C) and ff_hot (1.98 V, 70 C, low R and C), with VDDD equal
-to VDDA. "Extracted" means the drawn core was simulated from its capacitance extraction with the other blocks
-from their SPICE netlists, "schematic" that no drawn block was in the bench, "model" that the figure comes from the real-number model built from block runs at the
-same corner. Where a row runs at both thresholds (10 and 50 mV), the value is the worse of the two.
+clone of commit 803cfef on 2026-12-25, which ran ``signoff run`` on every configuration in signoff/ and ended each
+in SIGNOFF PASS, unless its line names another run. The corners are tt (1.8 V, 27 C), ss_cold (1.62 V, 0 C, high R
+and C) and ff_hot (1.98 V, 70 C, low R and C), with VDDD equal to VDDA. "Extracted" means that all four analog
+leaves (bias, filter, threshold block and core) were simulated from their capacitance extraction, with the
+sequencer from its synthesised netlist, and "model" that the figure comes from the real-number model built from
+block runs at the same corner. Where a row runs at both thresholds (10 and 50 mV), the value is the worse of the
+two.
 
 .. list-table::
    :header-rows: 1
@@ -178,15 +179,15 @@ same corner. Where a row runs at both thresholds (10 and 50 mV), the value is th
      - Source
    * - Active power, VDDA + VDDD + IREF, thr 50 mV (uW)
      - 16
-     - 7.36
-     - 5.55
-     - 10.28
+     - 7.55
+     - 5.68
+     - 10.53
      - chain, extracted
    * - Power-down current, VDDA + VDDD (nA)
      - 50 at ff_hot
      -
      -
-     - 1.40
+     - 1.41
      - chain, extracted
    * - Wake-up, PD release to threshold within 1 mV and READY (us)
      - 20
@@ -196,33 +197,33 @@ same corner. Where a row runs at both thresholds (10 and 50 mV), the value is th
      - chain, extracted
    * - Propagation delay, 10 mV overdrive (ns)
      - 500
-     - 331.5
-     - 375.7
-     - 290.3
+     - 380.8
+     - 423.2
+     - 339.4
      - delay, extracted
    * - Threshold spread over a 0.2 to 0.5 V level (mV)
      - 2
-     - 0.20
-     - 0.27
-     - 0.20
+     - 0.10
+     - 0.14
+     - 0.08
      - level, extracted
    * - Threshold offset before trim, sigma of 30 samples (mV)
      - 4
-     - 3.10
+     - 2.38
      -
      -
      - offset, extracted
    * - Largest trim step over the nominal 2 mV
      - 1.4
-     - 1.02
-     - 0.93
-     - 1.15
+     - 1.01
+     - 0.92
+     - 1.13
      - trim, extracted
    * - Trim range, code +7 and code -7 from code 0 (mV)
      - 12
-     - 14.3
-     - 13.0
-     - 16.0
+     - 14.1
+     - 12.9
+     - 15.8
      - trim, extracted
    * - Missed plus false hits over the pulse train
      - 0
@@ -232,69 +233,73 @@ same corner. Where a row runs at both thresholds (10 and 50 mV), the value is th
      - chain, extracted
    * - Bias start-up from PD release and from a supply ramp (us)
      - 5
-     - 3.53
-     - 3.98
-     - 3.03
+     - 3.51
+     - 4.03
+     - 3.01
      - startup, extracted
    * - Baseline filter time constant, IN at 0.2 and 0.5 V (ms)
      - 0.3 to 3
-     - 0.78
      - 0.82
-     - 0.69
-     - filter, schematic
+     - 0.86
+     - 0.74
+     - filter, extracted
    * - Move of BASE 19 us after one 200 mV hit (mV)
      - 0.5
      - 0.16
      - 0.14
-     - 0.21
+     - 0.19
      - chain, extracted
    * - Trip point moved by halving the ramp rate (mV)
      - 0.2
-     - 0.12
+     - 0.15
+     - 0.16
      - 0.13
-     - 0.10
      - level, extracted
    * - IREF source headroom at 300 nA, code +7 (mV)
      - above 0
-     - 548
-     - 240
-     - 878
+     - 460
+     - 158
+     - 783
      - headroom, extracted
    * - Baseline shift, 50 mV 2 us hits at 10 kHz (mV)
      - 0.7 to 1.3 (stretch)
-     - 0.60
-     - 0.57
-     - 0.64
+     - 0.54
+     - 0.51
+     - 0.58
      - model
    * - Model minus transistor effective threshold, codes -7 to +7 (mV)
      - 1
-     - 0.25
+     - 0.26
      -
      -
      - model bench
    * - Input-referred noise, 1 kHz to 100 MHz (uV rms)
      -
-     - 215
-     - 216
-     - 222
+     - 203
+     - 205
+     - 205
      - noise, extracted, .noise estimate
 
-The drawn core alone (signoff/stab_core.toml) has no DRC violation in the kit's KLayout deck and in Magic's full
-rules, matches LVS, and gives a delay of 326.9, 370.3 and 285.7 ns at tt, ss_cold and ff_hot on its extraction
-(core bench, limit 500 ns).
+Each drawn leaf has no DRC violation in the kit's KLayout deck and in Magic's full rules and matches LVS in its
+own configuration. The core alone gives a delay of 369.7, 409.7 and 329.3 ns at tt, ss_cold and ff_hot on its
+extraction (core bench, limit 500 ns).
+
+The offset before trim reads 2.10 mV sigma at a 10 mV threshold and 2.38 mV at 50 mV. Its parts by device are
+given in doc/corners.rst.
 
 The baseline-shift stretch goal (1.0 mV within 30 %) is not met. The pseudo-resistor saturates during a hit, so it
-draws less charge than a linear resistor would. On the transistors the same hits give 0.52, 0.49 and 0.57 mV
-(shift bench, filter alone, ``signoff sim``), so the model reads about 15 % high.
+draws less charge than a linear resistor would. On the transistors the same hits give 0.53, 0.50 and 0.57 mV
+(shift bench, extracted filter, ``signoff sim``), and the model reads about 2 % high (doc/records.rst).
 
 Threshold and trim
 ------------------
 
 .. image:: trip_trim.png
 
-The trip point above BASE steps by 2.04 mV a code at tt and thr_mv = 50, and by 1.87 mV (ss_cold) to 2.29 mV
-(ff_hot), because the trim unit current follows the bias while R_T follows its own corner. The curve is the trim
-bench at tt (``signoff sim signoff/stab.toml trim --corner tt``, extracted core). With IREF made across a
+The trip point above BASE steps by about 2.02 mV a code at tt and thr_mv = 50, and by 1.84 mV (ss_cold) to
+2.26 mV (ff_hot) at the least (sign-off run), because the trim unit current follows the bias while R_T follows its
+own corner. The curve is the trim bench at tt (``signoff sim signoff/stab.toml trim --corner tt``) of an earlier
+run in which only the core was drawn, and it was not drawn again. With IREF made across a
 resistor laid like R_T, the code-0 threshold itself follows the IREF source's voltage at every corner.
 
 Delay against overdrive
@@ -304,8 +309,9 @@ Delay against overdrive
 
 The delay from a step of IN (20 ns edge) to CMP crossing VDDA / 2, from the rest to the trip point plus the
 overdrive, is a block run of the model bench at each corner (comparator with its followers and the threshold
-currents, extracted core). It falls from about 600 ns at 2 mV to 130 ns at 100 mV at tt. The model fits it as a
-fixed delay of 92 ns and a first-order front end of 198 ns limited at 23 mV (tt).
+currents, extracted). The curve is from an earlier run in which only the core was drawn, where it fell from about
+600 ns at 2 mV to 130 ns at 100 mV at tt. In the sign-off run above the model fits it as a fixed delay of 115 ns
+and a first-order front end of 225 ns limited at 22 mV (tt).
 
 Wake-up
 -------
@@ -316,17 +322,19 @@ The sequencer synchronises the release of PD with two flip-flops, holds the fast
 cycles (12 us) while the bias and the reference mirror start, opens it for 4 settle cycles (2 us) and then sets
 READY, which unmasks HIT. The threshold is within 1 mV of its final value before READY at every corner, so the
 wake-up time is set by READY at 14.75 us from the release of PD. The bias settles within 2 % in 3.0 to 4.0 us
-and I_MAIN within 0.5 % in 2.4 to 6.4 us, against the opening of the switch at 12.75 us. After READY the
+and I_MAIN within 0.5 % in 6.2 to 8.0 us at IREF = 50 nA (startup bench), against the opening of the switch at
+12.75 us. After READY the
 sequencer's clock is gated off, and raising PD at any time drops READY, HIT and FS and powers the analog chain down
-at once. The curve is the chain at tt and thr_mv = 50 (``signoff sim signoff/stab.toml chain --corner tt``).
+at once. The curve is the chain at tt and thr_mv = 50 (``signoff sim signoff/stab.toml chain --corner tt``) of an
+earlier run in which only the core was drawn.
 
 Noise
 -----
 
 ngspice's devices are silent in transient, so the input-referred noise is an estimate from a small-signal .noise
 analysis of the analog chain at rest, with stage 1 balanced at its trip point, integrated from 1 kHz to 100 MHz at
-the stage 1 output and referred to IN by the gain at 100 kHz. It reads 215 to 222 uV rms over the three corners
-with the extracted core (noise bench, run by the model bench at each corner). Twenty marginal pulses at tt with
+the stage 1 output and referred to IN by the gain at 100 kHz. It reads 203 to 205 uV rms over the three corners
+with the extracted leaves (noise bench, run by the model bench at each corner). Twenty marginal pulses at tt with
 seeded noise of that size at IN gave no double CMP edge (chatter bench), so the comparator has no hysteresis.
 
 Hit at the fast-settle opening
@@ -349,7 +357,8 @@ Model
 The real-number model (model/stab_model.sv, Icarus) is built from block runs at each corner by the model bench
 (``python3 -m stab.model`` under signoff). The block runs give the current of one pseudo-resistor device against
 V(drain) - V(X) from -200 to +200 mV at three levels, X's and BASE's capacitance, the fast-settle switch's
-resistance and the charge it leaves at opening, I_MAIN, each trim bit's current on either side, R_T and R_S, the
+resistance and the charge it leaves at opening, the gate loop's shares, time constants and edge couplings
+(doc/records.rst), I_MAIN, each trim bit's current on either side, R_T and R_S, the
 comparator's offset and its delay against overdrive, the input-referred noise and the wake-up of I_MAIN. The
 threshold is composed from them and never fitted to the chain's trip points.
 
@@ -361,31 +370,31 @@ threshold is composed from them and never fitted to the chain's trip points.
      - ss_cold
      - ff_hot
    * - I_MAIN at thr_mv = 50 (nA)
-     - 249.8
-     - 224.4
-     - 283.3
+     - 249.4
+     - 223.7
+     - 282.3
    * - Trim unit current (nA)
-     - 10.16
-     - 8.37
-     - 12.83
+     - 10.06
+     - 8.29
+     - 12.70
    * - R_T (kOhm)
      - 199.9
      - 221.2
      - 177.3
    * - Comparator offset, followers included (mV)
-     - 0.60
-     - 0.62
-     - 0.66
+     - 0.57
+     - 0.59
+     - 0.61
    * - Comparator front-end time constant (ns)
-     - 198
-     - 240
-     - 160
+     - 225
+     - 277
+     - 183
    * - Filter time constant at rest, 0.35 V (ms)
-     - 0.87
-     - 0.93
-     - 0.75
+     - 0.92
+     - 0.99
+     - 0.80
 
-Long records on the model (baseline shift against hit rate, detection over Poisson trains of random heights) are
+The parameters above are those of the sign-off run. Long records on the model (baseline shift against hit rate, detection over Poisson trains of random heights) are
 kept in doc/records.rst.
 
 .. image:: shift_rate.png
@@ -393,12 +402,49 @@ kept in doc/records.rst.
 Layout
 ------
 
+Each analog leaf is drawn by its own klayout.db script in layout/ from the kit primitives of layout/primitives.py.
+The sizes and areas are those of the sign-off run above. The pictures are made from the built GDS by
+scripts/layout_png.py (``make layout-png``).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Leaf
+     - Size (um)
+     - Area (um2)
+     - Matching and coupling
+   * - stab_core
+     - 89.1 x 113.0
+     - 10,062
+     - Follower pair, follower current sources, stage 1 pair and R_T with R_S in common-centroid form with
+       dummies at the ends, each follower unit in an n-well tied to its own source
+   * - stab_filter
+     - 66.3 x 54.2
+     - 3,590
+     - XMA and XMB side by side in one orientation with dummies, the F pair and the H sinks with their reference
+       as matched groups, C_F's four MIM units over the devices with BASE on the top plate, inside a p-tap guard
+   * - stab_thr
+     - 58.9 x 43.6
+     - 2,565
+     - IREF diode and copy side by side with dummies at one edge, the PMOS mirror in common-centroid form, the
+       fourteen trim units in one array with each bit symmetric about its centre and dummies at both ends
+   * - stab_bias
+     - 64.4 x 77.1
+     - 4,965
+     - The 1:8 pair as a 3 x 3 common-centroid array with the single device in the centre, R_B's twelve segments
+       side by side with dummies, the start-up capacitors over the nodes they kick
+
 .. image:: stab_core_layout.png
 
-The drawn core (layout/stab_core.py) is 79.5 x 113 um. The follower pair, the follower current sources, the stage 1
-pair and R_T with R_S are each laid in common-centroid form with dummies at the ends, and each follower unit sits in
-an n-well tied to its own source. The filter capacitor, the bias, the threshold currents and the sequencer are not
-drawn yet, so the macro's area and its placement are not given here.
+.. image:: stab_filter_layout.png
+
+.. image:: stab_thr_layout.png
+
+.. image:: stab_bias_layout.png
+
+The leaves are not yet placed in a macro, so the macro's area and pin places are not given here. The bias and the
+filter exceed their planned areas of about 3,000 and 3,500 um2, and the core its 6,000 um2 until R_S and R_T are
+folded.
 
 Sequencer
 ---------

@@ -6,7 +6,7 @@ level, and a continuous comparator reports every pulse that rises above it. The 
 PMOS source followers, one on the input and one on the tracked baseline, that carry equal currents at every trim
 code, so their gate-source voltages cancel and drift of the shaper's output level moves the baseline and the
 threshold together. A beta-multiplier bias, a power-down pin and a small sequencer give the macro a guaranteed
-wake-up time, and the whole macro draws 7.36 uW at the typical corner with a 50 mV threshold (sign-off run below).
+wake-up time, and the whole macro draws 7.55 uW at the typical corner with a 50 mV threshold (sign-off run below).
 
 ```
              +-- pseudo-R --+-- BASE --[MFA]-- S_THR --R_T-- T_THR --+
@@ -30,35 +30,35 @@ wake-up time, and the whole macro draws 7.36 uW at the typical corner with a 50 
 
 ## Results
 
-The figures below come from one whole sign-off run, `.ci/run` in a fresh clone of commit 1e5d458 on 2026-12-24, in
-which `signoff run signoff/stab.toml` and `signoff run signoff/stab_core.toml` both ended in SIGNOFF PASS. Every row
-of the specification and of the project passed, all four planted faults were caught, and only the baseline-shift
-stretch row, which gates nothing, was missed. The core was
-drawn by layout/stab_core.py and simulated from its extraction (capacitance only) in every transistor bench, so
-powerdown_current, wakeup_time and propagation_delay hold on the extracted core. The other blocks were simulated
-from their SPICE netlists with estimated wire loads, and the sequencer from its synthesised sky130_fd_sc_hd
-netlist, which is why signoff's netlist column reads schematic for the transistor rows. The model rows come from
-the real-number model built from block runs at the same corner, the logic rows from Icarus on the RTL and the
-gate netlist, and the flow rows from the routed sequencer. The table was written by scripts/results_table.py from
-that run's spec/values.csv. Each cell is the worst value at that corner over both thresholds (10 and 50 mV) where
-the row runs at both. The rows after hold_slack_fast are the project's own.
+The figures below come from one whole sign-off run, `.ci/run` in a fresh clone of commit 803cfef on 2026-12-25, in
+which `signoff run` ended in SIGNOFF PASS on every configuration in signoff/ (stab, stab_core, stab_filter,
+stab_thr and stab_bias). Every row of the specification and of the project passed, all five planted faults were
+caught, and only the baseline-shift stretch row, which gates nothing, was missed. All four analog leaves (bias,
+filter, threshold block and core) were drawn by their scripts in layout/ and simulated from their extraction
+(capacitance only) in every transistor bench. The sequencer was simulated from its synthesised sky130_fd_sc_hd
+netlist, and the comparator's next-stage load and the sequencer are kit cells given as netlists, which is why
+signoff's netlist column reads schematic for most transistor rows and configured where the bench holds no kit cell.
+The model rows come from the real-number model built from block runs at the same corner, the logic rows from
+Icarus on the RTL and the gate netlist, and the flow rows from the routed sequencer. The table was written by
+scripts/results_table.py from that run's spec/values.csv. Each cell is the worst value at that corner over both
+thresholds (10 and 50 mV) where the row runs at both. The rows after hold_slack_fast are the project's own.
 
 | row | limit | tt | ss_cold | ff_hot | from | status |
 |---|---|---|---|---|---|---|
-| active_power | max 16 uW | 7.361 |  |  | schematic | met |
-| active_power_stretch | max 8 uW (stretch) | 7.361 |  |  | schematic | met |
-| powerdown_current | max 50 nA |  |  | 1.402 | schematic | met |
+| active_power | max 16 uW | 7.547 |  |  | schematic | met |
+| active_power_stretch | max 8 uW (stretch) | 7.547 |  |  | schematic | met |
+| powerdown_current | max 50 nA |  |  | 1.406 | schematic | met |
 | wakeup_time | max 20 us | 14.75 | 14.75 | 14.75 | schematic | met |
-| propagation_delay | max 500 ns | 331.5 | 375.7 | 290.3 | schematic | met |
-| threshold_vs_level | max 2 mV | 0.2047 | 0.2706 | 0.1965 | schematic | met |
-| threshold_offset_sigma | max 4 mV | 3.098 (sigma of 30) |  |  | schematic | met |
-| trim_step | max 1.4 | 1.024 | 0.9325 | 1.146 | schematic | met |
+| propagation_delay | max 500 ns | 380.8 | 423.2 | 339.4 | schematic | met |
+| threshold_vs_level | max 2 mV | 0.1011 | 0.1352 | 0.0784 | schematic | met |
+| threshold_offset_sigma | max 4 mV | 2.382 (sigma of 30) |  |  | schematic | met |
+| trim_step | max 1.4 | 1.01 | 0.922 | 1.132 | schematic | met |
 | detect_typical | max 0 | 0 |  |  | schematic | met |
 | detect | max 0 | 0 | 0 | 0 | schematic | met |
-| bias_startup | max 5 us | 3.531 | 3.978 | 3.033 | schematic | met |
-| model_agreement | max 1 mV | 0.2547 |  |  | model | met |
-| baseline_shift_stretch_low | min 0.7 mV (stretch) | 0.5988 | 0.5717 | 0.645 | model | missed |
-| baseline_shift_stretch_high | max 1.3 mV (stretch) | 0.5988 | 0.5717 | 0.645 | model | met |
+| bias_startup | max 5 us | 3.51 | 4.031 | 3.009 | configured | met |
+| model_agreement | max 1 mV | 0.2553 |  |  | model | met |
+| baseline_shift_stretch_low | min 0.7 mV (stretch) | 0.542 | 0.5118 | 0.5823 | model | missed |
+| baseline_shift_stretch_high | max 1.3 mV (stretch) | 0.542 | 0.5118 | 0.5823 | model | met |
 | logic_bench | max 0 | 0 |  |  | RTL and gate netlist | met |
 | logic_reset | max 0 | 0 |  |  | RTL and gate netlist | met |
 | flow_violations | max 0 | 0 |  |  | routed layout | met |
@@ -66,34 +66,41 @@ the row runs at both. The rows after hold_slack_fast are the project's own.
 | hold_slack_slow | min 0 ns | 0.5727 |  |  | routed layout | met |
 | setup_slack_fast | min 0 ns | 299.3 |  |  | routed layout | met |
 | hold_slack_fast | min 0 ns | 0.1046 |  |  | routed layout | met |
-| model_trim_step | max 1.4 | 1.016 | 0.9274 | 1.138 | model | met |
-| trim_range_positive | min 12 mV | 14.3 | 13.04 | 16.03 | schematic | met |
-| trim_range_negative | min 12 mV | 14.3 | 13.05 | 16.02 | schematic | met |
-| trim_monotonic | min 0 mV | 2.038 | 1.863 | 2.288 | schematic | met |
-| trim_monotonic_through_zero | min 0 mV | 2.033 |  | 2.274 | schematic | met |
-| ramp_rate_error | max 0.2 mV | 0.1189 | 0.1342 | 0.0981 | schematic | met |
-| hit_recovery | max 0.5 mV | 0.1632 | 0.1433 | 0.2083 | schematic | met |
-| filter_tau | min 0.3 and max 3 ms | 0.7784 | 0.8172 | 0.6927 | schematic | met |
-| iref_headroom | min 0 mV | 548 | 239.6 | 878 | schematic | met |
+| model_trim_step | max 1.4 | 1.006 | 0.9181 | 1.127 | model | met |
+| trim_range_positive | min 12 mV | 14.14 | 12.9 | 15.84 | schematic | met |
+| trim_range_negative | min 12 mV | 14.14 | 12.9 | 15.84 | schematic | met |
+| trim_monotonic | min 0 mV | 2.018 | 1.841 | 2.26 | schematic | met |
+| trim_monotonic_through_zero | min 0 mV | 2.014 |  | 2.254 | schematic | met |
+| ramp_rate_error | max 0.2 mV | 0.1463 | 0.1609 | 0.1305 | schematic | met |
+| hit_recovery | max 0.5 mV | 0.1564 | 0.1373 | 0.1919 | schematic | met |
+| filter_tau | min 0.3 and max 3 ms | 0.8213 | 0.8575 | 0.7435 | configured | met |
+| iref_headroom | min 0 mV | 460.3 | 158.1 | 783.2 | schematic | met |
 | chatter_double_edges | max 0 | 0 |  |  | schematic | met |
 
-The drawn core alone (signoff/stab_core.toml) passed DRC in the kit's KLayout deck and Magic's full rules, matched
-LVS, and gave core.tpd_ns of 326.9 ns (tt), 370.3 ns (ss_cold) and 285.7 ns (ff_hot) on its extraction against
-the 500 ns of core_delay, with its planted n-well fault caught by LVS, in the same run. The same
-sign-off run printed these figures, which are held to no limit of the specification:
+Each drawn leaf passed DRC in the kit's KLayout deck and Magic's full rules and matched LVS in its own
+configuration, in the same run, with one row of its own on a short bench of the leaf alone:
+
+| leaf | size (um) | area (um2) | own row | tt | ss_cold | ff_hot | planted fault |
+|---|---|---|---|---|---|---|---|
+| stab_core | 89.1 x 113.0 | 10,062 | core_delay, max 500 ns | 369.7 | 409.7 | 329.3 | follower n-well on VDDA, caught by LVS |
+| stab_filter | 66.3 x 54.2 | 3,590 | filter_tau, 0.3 to 3 ms | 0.821 | 0.857 | 0.744 | |
+| stab_thr | 58.9 x 43.6 | 2,565 | thr_trim_step, max 1.4 | 1.000 | 1.000 | 1.000 | bit 2 with six units, caught by thr_trim_step (2.33) and by model_trim_step |
+| stab_bias | 64.4 x 77.1 | 4,965 | bias_settle, max 5 us | 3.10 | 3.76 | 2.61 | start-up drain open, caught by bias_settle |
+
+The same sign-off run printed these figures, which are held to no limit of the specification:
 
 | figure | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| power-down current VDDA / VDDD (chain, nA) | 0.014 / 0.092 | 0.003 / 0.024 | 0.144 / 1.258 |
-| active power at thr_mv = 50 (chain, uW) | 7.36 | 5.55 | 10.28 |
-| I_MAIN within 0.5 % after release at thr_mv = 10, FS opening at 12.75 us (chain, us) | 5.48 | 6.36 | 4.60 |
-| VDDA current with CMP low less with CMP high (delay, nA) | 1.86 | 2.87 | 2.00 |
+| power-down current VDDA / VDDD (chain, nA) | 0.015 / 0.093 | 0.004 / 0.025 | 0.146 / 1.260 |
+| active power at thr_mv = 50 (chain, uW) | 7.55 | 5.68 | 10.53 |
+| I_MAIN within 0.5 % after release at IREF = 50 nA, FS opening at 12.75 us (startup, us) | 7.05 | 7.95 | 6.16 |
+| VDDA current with CMP low less with CMP high (delay, nA) | -5.9 | -6.2 | -3.6 |
+| input-referred noise, .noise estimate (model bench, uV rms) | 203 | 205 | 205 |
 
-The noise bench has no row of its own. The model bench runs it at each corner and printed an input-referred noise
-of 215, 216 and 222 uV rms at tt, ss_cold and ff_hot with the extracted core (a .noise estimate). The shift bench
-has no row, so the sign-off run does not run it. `signoff sim` gave a baseline shift of 0.521, 0.485 and 0.572 mV
-for 50 mV, 2 us hits at 10 kHz on the transistors (shift bench, filter alone), beside 0.599, 0.572 and 0.645 mV on
-the model (model bench), both below the linear 1.0 mV (doc/failures.rst).
+The offset before trim read 2.10 mV sigma at thr_mv = 10 and 2.38 mV at 50 (30 samples, tt), against 2.34 and
+3.10 mV before the mirror and the comparator's loads were resized (doc/corners.rst). The shift bench has no row, so
+the sign-off run does not run it. `make shift-widths` compares the model with the transistors over hit widths of
+0.1 to 2 us (doc/records.rst), and both stay below the linear 1.0 mV of the stretch row (doc/failures.rst).
 
 The datasheet is doc/datasheet.rst, and the long records on the model are kept in doc/records.rst.
 
@@ -157,7 +164,8 @@ width on the model and the transistors, `make offset-parts` the offset before tr
 the datasheet's curves and `make layout-png` the pictures of the drawn leaves. Open items stand in signoff/pending. Design failures and their fixes are kept in
 doc/failures.rst, and the reviews of the plan and of the circuits in doc/design_review.rst.
 
-The continuous-integration script took 1602 s on 8 cores in a fresh clone with an empty HOME on 2026-12-24,
-1592 s of it in the two sign-off runs (1120 s in the rows of signoff/stab.toml and 456 s in its planted faults).
+The continuous-integration script took 961 s on 8 cores in a fresh clone of commit 803cfef with an empty HOME on
+2026-12-25, 950 s of it in the five sign-off runs (917 s for signoff/stab.toml, with its rows and its two planted
+faults, and 3 to 12 s for each leaf's configuration). It prints the wall time of each stage and configuration.
 The longest single simulation is the chain, about 4 minutes for one corner and threshold on one thread, and the
 trim sweep (15 ramps) takes about 3 minutes a corner.
