@@ -4,17 +4,17 @@ stab_bias alone: start-up from power-down release and from a supply ramp into th
 * gear integration, because trapezoidal ringing in the mos charge currents hides the settling of the supply current
 .options method=gear
 
-* gate loads of the blocks on the lines, on supplies of their own: 630 um2 of pfet on VBP (stab_thr 372,
-* stab_core 216, stab_filter 40) and 104 um2 of nfet on VBN (stab_core), each as current sources into mid-rail.
+* gate loads of the blocks on the lines, on supplies of their own: 640 um2 of pfet on VBP (stab_thr 372,
+* stab_core 224, stab_filter 40) and 96 um2 of nfet on VBN (stab_core), each as current sources into mid-rail.
 * One W = 4, L = 4 unit on each line is measured.
 .subckt line_loads SUPPLY MID VBP VBN UNIT_P UNIT_N
 XUP UNIT_P VBP SUPPLY SUPPLY sky130_fd_pr__pfet_01v8 w=4 l=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XLP1 MID VBP SUPPLY SUPPLY sky130_fd_pr__pfet_01v8 w=19 l=8 nf=1 ad=5.51 as=5.51 pd=38.58 ps=38.58
-XLP2 MID VBP SUPPLY SUPPLY sky130_fd_pr__pfet_01v8 w=19 l=8 nf=1 ad=5.51 as=5.51 pd=38.58 ps=38.58
-XLP3 MID VBP SUPPLY SUPPLY sky130_fd_pr__pfet_01v8 w=19 l=8 nf=1 ad=5.51 as=5.51 pd=38.58 ps=38.58
-XLP4 MID VBP SUPPLY SUPPLY sky130_fd_pr__pfet_01v8 w=19 l=8 nf=1 ad=5.51 as=5.51 pd=38.58 ps=38.58
+XLP1 MID VBP SUPPLY SUPPLY sky130_fd_pr__pfet_01v8 w=19.5 l=8 nf=1 ad=5.655 as=5.655 pd=39.58 ps=39.58
+XLP2 MID VBP SUPPLY SUPPLY sky130_fd_pr__pfet_01v8 w=19.5 l=8 nf=1 ad=5.655 as=5.655 pd=39.58 ps=39.58
+XLP3 MID VBP SUPPLY SUPPLY sky130_fd_pr__pfet_01v8 w=19.5 l=8 nf=1 ad=5.655 as=5.655 pd=39.58 ps=39.58
+XLP4 MID VBP SUPPLY SUPPLY sky130_fd_pr__pfet_01v8 w=19.5 l=8 nf=1 ad=5.655 as=5.655 pd=39.58 ps=39.58
 XUN UNIT_N VBN 0 0 sky130_fd_pr__nfet_01v8 w=4 l=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XLN MID VBN 0 0 sky130_fd_pr__nfet_01v8 w=22 l=4 nf=1 ad=6.38 as=6.38 pd=44.58 ps=44.58
+XLN MID VBN 0 0 sky130_fd_pr__nfet_01v8 w=20 l=4 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
 .ends
 
 * release from power-down at 5 us

@@ -260,6 +260,11 @@ Operating point lost at ss_cold with the drawn blocks
    level by about 70 nV. The five benches at ss_cold then found every operating point by gmin stepping, with
    their rows moved by at most 0.1 mV and 0.03 us.
 
+Shift bench read short hits high
+   The shift bench gave 0.068 and 0.380 mV for 100 mV, 0.1 us hits at 10 and 100 kHz, where a copy with a finer
+   time step gave 0.037 and 0.364 mV. Cause: the bench limited its step to 200 ns, so the flat top of a 0.1 us hit
+   was taken in one step. Fix: a 50 ns limit (``make shift-widths``, doc/records.rst).
+
 Chain figures computed by .meas param failed
    The chain's power, power-down and hit-recovery figures printed once and then as failed. Cause: ngspice runs the
    deck's .meas lines again after a .control section ends, when the param measures no longer find their inputs.

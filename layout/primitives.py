@@ -21,6 +21,11 @@ GATE_CONTACT = 0.25
 PAD = 0.50
 SERIES_GAP = 0.3
 
+# met2 tracks and met3 spines
+TRACK = 0.28
+TRACK_PITCH = 0.56
+SPINE = 0.4
+
 # poly resistor segments
 RES_WIDTH = 0.69
 RES_HEAD = 2.16
@@ -245,6 +250,17 @@ class Drawing:
             self.box(VIA1, start + n * 0.5, y + 0.13, start + n * 0.5 + 0.15, y + 0.28)
         self.rails.append((net, x0, x1, y))
 
+    def spines(self, ends, x_of, ports):
+        """a met3 spine at x_of[net] over each net's via2 heights in ends, ports labelled at the top;
+        returns the ports left without one"""
+        for net, ys in ends.items():
+            x = x_of[net]
+            low, high = min(ys) - 0.2, max(max(ys) + 0.2, min(ys) + 0.8)
+            self.box(MET3, x - SPINE / 2, low, x + SPINE / 2, high)
+            if net in ports:
+                self.label(MET3_LABEL, net, x, high - 0.2)
+        return [net for net in ports if net not in ends]
+
     def resistor_segment(self, centre, y, length):
         """one vertical res_high_po segment with slotted head contacts; returns its bottom and top heads.
         The caller draws RPM, PSDM and NPC around the whole array."""
@@ -283,3 +299,34 @@ class Drawing:
 def bound(boxes, grow):
     return (min(b[0] for b in boxes) - grow, min(b[1] for b in boxes) - grow,
             max(b[2] for b in boxes) + grow, max(b[3] for b in boxes) + grow)
+
+
+class Channel:
+    """horizontal met2 tracks between rows, a net each; terminals reach them on met1 from below and above"""
+
+    def __init__(self, index, below, above=frozenset()):
+        self.index = index
+        shared = below & above
+        self.nets = sorted(below - shared) + sorted(shared) + sorted(above - shared)
+        self.y = {}
+
+    def place(self, bottom, slots=None):
+        for n, net in enumerate(self.nets):
+            self.y[net] = bottom + TRACK / 2 + n * TRACK_PITCH
+        return bottom + max(slots or 0, len(self.nets)) * TRACK_PITCH - (TRACK_PITCH - TRACK)
+
+    def span(self, net, x, attach):
+        y = self.y[net]
+        return (x, min(attach, y - 0.175), max(attach, y + 0.175))
+
+    def clashes(self, drawn, trial):
+        spans = [(net, self.span(net, x, attach)) for net, x, attach, channel in drawn if channel == self.index]
+        for net, x, attach, channel in trial:
+            if channel != self.index:
+                continue
+            _, low, high = self.span(net, x, attach)
+            for other, (x_other, low_other, high_other) in spans:
+                if ((other != net or abs(x - x_other) > 0.001) and abs(x - x_other) < STRIP + 0.15
+                        and low < high_other + 0.15 and low_other < high + 0.15):
+                    return True
+        return False

@@ -1,7 +1,8 @@
 import sys
 
-from primitives import (LI, MET1, MET2, MET3, MET3_LABEL, MET4, NPC, NSDM, NWELL, PAD, PSDM, RES_PITCH, RES_WIDTH, RPM,
-                        STRIP, TAP_GAP, TAP_WIDTH, VIA1, VIA2, VIA3, Drawing, bound, output_path, schematic_devices)
+from primitives import (TRACK, Channel, LI, MET1, MET2, MET3, MET4, NPC, NSDM, NWELL, PAD, PSDM, RES_PITCH, RES_WIDTH,
+                        RPM, STRIP, TAP_GAP, TAP_WIDTH, VIA1, VIA2, VIA3, Drawing, bound, output_path,
+                        schematic_devices)
 
 SCHEMATIC = "stab_bias"
 
@@ -30,45 +31,11 @@ CAP_GAP = 1.2
 ISLAND_GAP = 1.5
 
 # routing, um
-TRACK = 0.28
-TRACK_PITCH = 0.56
-SPINE = 0.4
 SPINE_PITCH = 0.8
 
 
 def fail(message):
     sys.exit(f"stab_bias layout: {message}")
-
-
-class Channel:
-    """horizontal met2 tracks above a row; terminals reach them on met1"""
-
-    def __init__(self, index, below, above=frozenset()):
-        self.index = index
-        shared = below & above
-        self.nets = sorted(below - shared) + sorted(shared) + sorted(above - shared)
-        self.y = {}
-
-    def place(self, bottom, slots=None):
-        for n, net in enumerate(self.nets):
-            self.y[net] = bottom + TRACK / 2 + n * TRACK_PITCH
-        return bottom + max(slots or 0, len(self.nets)) * TRACK_PITCH - (TRACK_PITCH - TRACK)
-
-    def span(self, net, x, attach):
-        y = self.y[net]
-        return (x, min(attach, y - 0.175), max(attach, y + 0.175))
-
-    def clashes(self, drawn, trial):
-        spans = [(net, self.span(net, x, attach)) for net, x, attach, channel in drawn if channel == self.index]
-        for net, x, attach, channel in trial:
-            if channel != self.index:
-                continue
-            _, low, high = self.span(net, x, attach)
-            for other, (x_other, low_other, high_other) in spans:
-                if ((other != net or abs(x - x_other) > 0.001) and abs(x - x_other) < STRIP + 0.15
-                        and low < high_other + 0.15 and low_other < high + 0.15):
-                    return True
-        return False
 
 
 def mos_row(drawing, x, y, units, channel, pmos, down, rail, slide=False):
@@ -295,13 +262,7 @@ def main():
         drawing.box(VIA2, spine_x[net] - 0.1, middle - 0.1, spine_x[net] + 0.1, middle + 0.1)
         ends.setdefault(net, []).append(middle)
 
-    for net, ys in ends.items():
-        x = spine_x[net]
-        low, high = min(ys) - 0.2, max(max(ys) + 0.2, min(ys) + 0.8)
-        drawing.box(MET3, x - SPINE / 2, low, x + SPINE / 2, high)
-        if net in PORTS:
-            drawing.label(MET3_LABEL, net, x, high - 0.2)
-    missing = [net for net in PORTS if net not in ends]
+    missing = drawing.spines(ends, spine_x, PORTS)
     if missing:
         fail(f"ports without a spine: {missing}")
 

@@ -1,7 +1,6 @@
-import os
 import sys
 
-from primitives import (LI, LVTN, MET1, MET2, MET3, MET3_LABEL, NPC, NSDM, NWELL, PSDM, RES_PITCH, RES_WIDTH, RPM, STRIP,
+from primitives import (TRACK, Channel, LI, LVTN, MET1, MET2, NPC, NSDM, NWELL, PSDM, RES_PITCH, RES_WIDTH, RPM, STRIP,
                         TAP_GAP, TAP_WIDTH, PAD, VIA1, VIA2, Drawing, bound, schematic_devices, output_path)
 
 SCHEMATIC = "stab_core"
@@ -14,44 +13,10 @@ GROUP_GAP = 1.2
 WELL_GAP = 1.27
 
 # routing, um
-TRACK = 0.28
-TRACK_PITCH = 0.56
-SPINE = 0.4
 SPINE_PITCH = 0.8
 MARGIN = 0.6
 
 RES_LENGTH = 105.0
-
-
-class Channel:
-    """horizontal met2 tracks between two rows; terminals reach them on met1 from below and above"""
-
-    def __init__(self, index, below, above):
-        self.index = index
-        shared = below & above
-        self.nets = sorted(below - shared) + sorted(shared) + sorted(above - shared)
-        self.y = {}
-
-    def place(self, bottom):
-        for n, net in enumerate(self.nets):
-            self.y[net] = bottom + TRACK / 2 + n * TRACK_PITCH
-        return bottom + len(self.nets) * TRACK_PITCH - (TRACK_PITCH - TRACK)
-
-    def span(self, net, x, attach):
-        y = self.y[net]
-        return (x, min(attach, y - 0.175), max(attach, y + 0.175))
-
-    def clashes(self, drawn, trial):
-        """whether a strip of trial would touch a strip of another net in drawn"""
-        spans = [(net, self.span(net, x, attach)) for net, x, attach, channel in drawn if channel == self.index]
-        for net, x, attach, channel in trial:
-            if channel != self.index:
-                continue
-            _, low, high = self.span(net, x, attach)
-            for other, (x_other, low_other, high_other) in spans:
-                if (other != net or abs(x - x_other) > 0.001) and abs(x - x_other) < STRIP + 0.15 and low < high_other + 0.15 and low_other < high + 0.15:
-                    return True
-        return False
 
 
 def mos_row(drawing, x, y, units, channel, pmos, down, rail, well_extra=None, channels=None, rail_end=0.0):
@@ -273,13 +238,7 @@ def main():
         drawing.box(MET2, min(x0, spine_x[net] - 0.3), y, x1, y + TAP_WIDTH)
         drawing.box(VIA2, spine_x[net] - 0.1, middle - 0.1, spine_x[net] + 0.1, middle + 0.1)
         ends.setdefault(net, []).append(middle)
-    for net, ys in ends.items():
-        x = spine_x[net]
-        low, high = min(ys) - 0.2, max(max(ys) + 0.2, min(ys) + 0.8)
-        drawing.box(MET3, x - SPINE / 2, low, x + SPINE / 2, high)
-        if net in PORTS:
-            drawing.label(MET3_LABEL, net, x, high - 0.2)
-    missing = [net for net in PORTS if net not in ends]
+    missing = drawing.spines(ends, spine_x, PORTS)
     if missing:
         sys.exit(f"ports without a spine: {missing}")
 

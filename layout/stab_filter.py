@@ -1,6 +1,6 @@
 import sys
 
-from primitives import (CONTACT, GATE_CONTACT, LVTN, MET1, MET1_LABEL, MET2, MET2_LABEL, MET3, MET3_LABEL, MET4,
+from primitives import (TRACK, TRACK_PITCH, CONTACT, GATE_CONTACT, LVTN, MET1, MET1_LABEL, MET2, MET2_LABEL, MET3, MET3_LABEL, MET4,
                         MIM_BOTTOM, NSDM, NWELL, PAD, PSDM, STRIP, TAP, TAP_GAP, TAP_WIDTH, VIA1, VIA2, VIA3, Drawing,
                         bound, output_path, schematic_devices)
 
@@ -37,8 +37,6 @@ MIM_CLEAR = 1.4
 RING_GAP = 0.8
 
 # routing, um
-TRACK = 0.28
-TRACK_PITCH = 0.56
 RISER_PITCH = 0.6
 
 

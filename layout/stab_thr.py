@@ -1,7 +1,7 @@
 import sys
 
-from primitives import (CONTACT, DIFF, MET1, MET2, MET3, MET3_LABEL, NSDM, NWELL, PAD, POLY, PSDM, STRIP, TAP_GAP,
-                        TAP_WIDTH, VIA1, VIA2, Drawing, bound, output_path, schematic_devices, snap)
+from primitives import (CONTACT, DIFF, MET1, MET2, NSDM, NWELL, PAD, POLY, PSDM, STRIP, TAP_GAP, TAP_WIDTH, VIA1, VIA2,
+                        Drawing, bound, output_path, schematic_devices, snap)
 
 SCHEMATIC = "stab_thr"
 
@@ -490,13 +490,7 @@ def main():
     # VBN passes the block untouched; its pin is a stub beside VBP
     spines = add_spine(spines, "VBN", spines["VBP"])
     ends["VBN"] = [tracks_b["VBP"]]
-    for net, ys in ends.items():
-        x = spines[net]
-        low, high = min(ys) - 0.2, max(max(ys) + 0.2, min(ys) + 0.8)
-        drawing.box(MET3, x - SPINE / 2, low, x + SPINE / 2, high)
-        if net in PORTS:
-            drawing.label(MET3_LABEL, net, x, high - 0.2)
-    missing = [net for net in PORTS if net not in ends]
+    missing = drawing.spines(ends, spines, PORTS)
     if missing:
         fail(f"ports without a spine: {missing}")
 

@@ -8,13 +8,13 @@ XMIT S_THR VBP VDDA VDDA sky130_fd_pr__pfet_01v8 w=12 l=8 nf=1 ad=3.48 as=3.48 p
 
 * threshold resistors
 XRS1 S_SIG sig_seg1 VSS sky130_fd_pr__res_high_po w=0.69 l=105 $ four segments of 50k
-XRS2 sig_seg1 sig_seg2 VSS sky130_fd_pr__res_high_po w=0.69 l=105
-XRS3 sig_seg2 sig_seg3 VSS sky130_fd_pr__res_high_po w=0.69 l=105
-XRS4 sig_seg3 T_SIG VSS sky130_fd_pr__res_high_po w=0.69 l=105
+XRS2 sig_seg1 sig_seg2 VSS sky130_fd_pr__res_high_po w=0.69 l=105 $ one of four segments
+XRS3 sig_seg2 sig_seg3 VSS sky130_fd_pr__res_high_po w=0.69 l=105 $ one of four segments
+XRS4 sig_seg3 T_SIG VSS sky130_fd_pr__res_high_po w=0.69 l=105 $ one of four segments
 XRT1 S_THR thr_seg1 VSS sky130_fd_pr__res_high_po w=0.69 l=105 $ same as R_S
-XRT2 thr_seg1 thr_seg2 VSS sky130_fd_pr__res_high_po w=0.69 l=105
-XRT3 thr_seg2 thr_seg3 VSS sky130_fd_pr__res_high_po w=0.69 l=105
-XRT4 thr_seg3 T_THR VSS sky130_fd_pr__res_high_po w=0.69 l=105
+XRT2 thr_seg1 thr_seg2 VSS sky130_fd_pr__res_high_po w=0.69 l=105 $ one of four segments
+XRT3 thr_seg2 thr_seg3 VSS sky130_fd_pr__res_high_po w=0.69 l=105 $ one of four segments
+XRT4 thr_seg3 T_THR VSS sky130_fd_pr__res_high_po w=0.69 l=105 $ one of four segments
 
 * stage 1
 XM1S stage1_sig T_SIG stage1_tail VSS sky130_fd_pr__nfet_01v8_lvt w=16 l=1.5 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ lvt for tail headroom at ff_hot
