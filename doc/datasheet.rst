@@ -159,7 +159,7 @@ Electrical characteristics
 --------------------------
 
 Every figure below comes from one whole sign-off run, the continuous-integration script (``.ci/run``) in a fresh
-clone of commit 803cfef on 2026-12-25, which ran ``signoff run`` on every configuration in signoff/ and ended each
+clone of commit 38df4dd on 2026-12-25, which ran ``signoff run`` on every configuration in signoff/ and ended each
 in SIGNOFF PASS, unless its line names another run. The corners are tt (1.8 V, 27 C), ss_cold (1.62 V, 0 C, high R
 and C) and ff_hot (1.98 V, 70 C, low R and C), with VDDD equal to VDDA. "Extracted" means that all four analog
 leaves (bias, filter, threshold block and core) were simulated from their capacitance extraction, with the

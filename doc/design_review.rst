@@ -290,7 +290,7 @@ script, and by runs at the crossings and under mismatch. Each case below names t
        PMOS mirror of stab_thr, which ran in moderate inversion. The mirror went to 1.75 x 14 um at the same gate
        area, so it needs no slew aid, and the stage 1 diode loads and the stage 2 mirror grew 2.25 times at the
        same W/L. A larger stage 1 pair was tried and dropped for its delay (doc/failures.rst).
-     - Row threshold_offset_sigma in the clean-clone sign-off run of commit 803cfef (30 samples, tt, every leaf
+     - Row threshold_offset_sigma in the clean-clone sign-off run of commit 38df4dd (30 samples, tt, every leaf
        extracted): 2.10 mV at thr_mv = 10 and 2.38 mV at 50, against 2.34 and 3.10 mV before. The DC breakdown
        (100 samples, schematics) gives 2.37 and 2.68 mV. The larger loads cost delay: propagation_delay 380.8,
        423.2 and 339.4 ns in the same run (doc/failures.rst).
@@ -338,7 +338,7 @@ script, and by runs at the crossings and under mismatch. Each case below names t
      - Start-up bench, ten fixed-seed samples at ss_cold (``signoff sim signoff/stab.toml startup --corner
        ss_cold --samples 10``): IREF within 0.5 % 1.0 to 2.5 us after release, I_MAIN within 0.5 % 7.0 to 7.6 us
        after it, against the fast-settle opening at 12.75 us.The chain in the
-       clean-clone sign-off run of commit 803cfef found every operating point by gmin stepping (115 of 115 logs).
+       clean-clone sign-off run of commit 38df4dd found every operating point by gmin stepping (115 of 115 logs).
 
 Review of the drawn-macro plan
 ------------------------------
@@ -363,6 +363,6 @@ multi-channel macro, none of which is built yet.
      - The leaves' configurations carry rows of their own at the lock's three corners and pass the lock check.
        The crossings moved to corners/crossings.toml. The six-unit trim fault and the start-up fault aim at the
        leaves' own rows, and .ci/run prints the wall time of each stage and configuration.
-     - ``.ci/run`` in a clean clone of commit 803cfef with an empty HOME on 2026-12-25: 961 s on 8 cores, every
-       configuration in signoff/ ended in SIGNOFF PASS (3 to 12 s for each leaf, 917 s for signoff/stab.toml),
+     - ``.ci/run`` in a clean clone of commit 38df4dd with an empty HOME on 2026-12-25: 1056 s on 8 cores, every
+       configuration in signoff/ ended in SIGNOFF PASS (4 to 12 s for each leaf, 1013 s for signoff/stab.toml),
        and the lock check passed with stab_macro.limits.toml copied and not yet included.

@@ -30,7 +30,7 @@ wake-up time, and the whole macro draws 7.55 uW at the typical corner with a 50 
 
 ## Results
 
-The figures below come from one whole sign-off run, `.ci/run` in a fresh clone of commit 803cfef on 2026-12-25, in
+The figures below come from one whole sign-off run, `.ci/run` in a fresh clone of commit 38df4dd on 2026-12-25, in
 which `signoff run` ended in SIGNOFF PASS on every configuration in signoff/ (stab, stab_core, stab_filter,
 stab_thr and stab_bias). Every row of the specification and of the project passed, all five planted faults were
 caught, and only the baseline-shift stretch row, which gates nothing, was missed. All four analog leaves (bias,
@@ -85,7 +85,7 @@ configuration, in the same run, with one row of its own on a short bench of the 
 | stab_core | 89.1 x 113.0 | 10,062 | core_delay, max 500 ns | 369.7 | 409.7 | 329.3 | follower n-well on VDDA, caught by LVS |
 | stab_filter | 66.3 x 54.2 | 3,590 | filter_tau, 0.3 to 3 ms | 0.821 | 0.857 | 0.744 | |
 | stab_thr | 58.9 x 43.6 | 2,565 | thr_trim_step, max 1.4 | 1.000 | 1.000 | 1.000 | bit 2 with six units, caught by thr_trim_step (2.33) and by model_trim_step |
-| stab_bias | 64.4 x 77.1 | 4,965 | bias_settle, max 5 us | 3.10 | 3.76 | 2.61 | start-up drain open, caught by bias_settle |
+| stab_bias | 64.4 x 77.1 | 4,965 | bias_settle, max 5 us | 3.10 | 3.81 | 2.59 | start-up drain open, caught by bias_settle |
 
 The same sign-off run printed these figures, which are held to no limit of the specification:
 
@@ -164,8 +164,8 @@ width on the model and the transistors, `make offset-parts` the offset before tr
 the datasheet's curves and `make layout-png` the pictures of the drawn leaves. Open items stand in signoff/pending. Design failures and their fixes are kept in
 doc/failures.rst, and the reviews of the plan and of the circuits in doc/design_review.rst.
 
-The continuous-integration script took 961 s on 8 cores in a fresh clone of commit 803cfef with an empty HOME on
-2026-12-25, 950 s of it in the five sign-off runs (917 s for signoff/stab.toml, with its rows and its two planted
-faults, and 3 to 12 s for each leaf's configuration). It prints the wall time of each stage and configuration.
+The continuous-integration script took 1056 s on 8 cores in a fresh clone of commit 38df4dd with an empty HOME on
+2026-12-25, 1045 s of it in the five sign-off runs (1013 s for signoff/stab.toml, with its rows and its two planted
+faults, and 4 to 12 s for each leaf's configuration). It prints the wall time of each stage and configuration.
 The longest single simulation is the chain, about 4 minutes for one corner and threshold on one thread, and the
 trim sweep (15 ramps) takes about 3 minutes a corner.
