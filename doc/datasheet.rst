@@ -2,12 +2,14 @@ STAB hit discriminator
 ======================
 
 STAB is a hit-discriminator hard macro for SKY130. It reads the shaper output of the silicon-diode channel of a
-wearable dosimeter badge and reports every pulse that rises more than a programmed threshold above the input's
-resting level. A long-channel pseudo-resistor on a 5 pF MIM capacitor tracks that level (BASE), two matched PMOS
-source followers add the threshold to it, and a continuous two-stage comparator drives the HIT output. Drift of
-the shaper's output level moves BASE and the threshold together, so the effective threshold holds from a 0.2 V to
-a 0.5 V resting level. A beta-multiplier bias with a start-up circuit feeds every block, and a small sequencer on
-its own supply gives the macro a power-down pin with a fixed wake-up time.
+wearable dosimeter badge and reports pulses that rise above the input's resting level by more than a programmed
+threshold. Its detection figures hold for CR-RC pulses that peak 0.8 us after their start, 5 mV above a 10 mV
+threshold or 12.5 mV above a 50 mV one. A pulse that peaks within a few mV of the threshold, or a shorter one, can
+be missed (Detection near the threshold, below). A long-channel pseudo-resistor on a 5 pF MIM capacitor tracks that
+level (BASE), two matched PMOS source followers add the threshold to it, and a continuous two-stage comparator
+drives the HIT output. Drift of the shaper's output level moves BASE and the threshold together, so the effective
+threshold holds from a 0.2 V to a 0.5 V resting level. A beta-multiplier bias with a start-up circuit feeds every
+block, and a small sequencer on its own supply gives the macro a power-down pin with a fixed wake-up time.
 
 Block diagram
 -------------
@@ -225,7 +227,8 @@ two.
      - 12.9
      - 15.8
      - trim, extracted
-   * - Missed plus false hits over the pulse train
+   * - Missed plus false hits over the pulse train: CR-RC pulses peaking 0.8 us after their start, two at 5 mV
+       (10 mV threshold) or 12.5 mV (50 mV) above the threshold, one at 0.6 of the threshold, one of 200 mV
      - 0
      - 0
      - 0
@@ -237,7 +240,8 @@ two.
      - 4.03
      - 3.01
      - startup, extracted
-   * - Baseline filter time constant, IN at 0.2 and 0.5 V (ms)
+   * - Baseline filter time constant, IN at 0.2 V (ms); the constant is longer at a 0.5 V level, not given here
+       because the quoted run's log is no longer kept
      - 0.3 to 3
      - 0.82
      - 0.86
@@ -336,6 +340,22 @@ analysis of the analog chain at rest, with stage 1 balanced at its trip point, i
 the stage 1 output and referred to IN by the gain at 100 kHz. It reads 203 to 205 uV rms over the three corners
 with the extracted leaves (noise bench, run by the model bench at each corner). Twenty marginal pulses at tt with
 seeded noise of that size at IN gave no double CMP edge (chatter bench), so the comparator has no hysteresis.
+
+Detection near the threshold
+----------------------------
+
+The pulses of the detection row clear the threshold by 5 mV (10 mV threshold) and 12.5 mV (50 mV threshold). A
+pulse that only just clears it stays above the threshold for less time than the comparator's delay at that
+overdrive (Delay against overdrive), so it can be missed, and a shorter pulse needs more height for the same
+reason; no shorter pulse was run. On the transistors at tt (chatter bench, extracted leaves, ``signoff sim
+signoff/stab.toml chatter --corner tt --at thr_mv=10,50`` on commit bd8e882 on 2026-12-25, whose circuits are those
+of the sign-off run), a noiseless CR-RC pulse peaking 0.8 us after its start trips the comparator once it peaks
+0.63 mV (10 mV threshold) or 1.38 mV (50 mV threshold) above the static trip point that a slow ramp finds (a ladder
+of 0.25 mV steps). Twenty such pulses, spread from 0.47 mV below to 0.47 mV above that height and with seeded noise
+at IN (the bench's estimate from the .noise analysis), tripped it 14 and 13 times. The other corners were not run
+on the transistors. On the model over random trains at a 50 mV threshold (doc/records.rst, Detection over random
+trains, made with an earlier model), pulse groups peaking 1 to 2 mV above the threshold were detected 7 times of 16
+(tt), 1 of 15 (ss_cold) and 12 of 14 (ff_hot), and groups 2 to 5 mV above it 46 of 46, 45 of 50 and 48 of 48.
 
 Hit at the fast-settle opening
 ------------------------------

@@ -2,11 +2,14 @@
 
 STAB is a hit-discriminator hard macro for SKY130 that reads the shaper output of the silicon-diode channel of a
 wearable dosimeter badge. A baseline filter extracts the input's resting level, the threshold is added to that
-level, and a continuous comparator reports every pulse that rises above it. The threshold is placed by two matched
-PMOS source followers, one on the input and one on the tracked baseline, that carry equal currents at every trim
-code, so their gate-source voltages cancel and drift of the shaper's output level moves the baseline and the
-threshold together. A beta-multiplier bias, a power-down pin and a small sequencer give the macro a guaranteed
-wake-up time, and the whole macro draws 7.55 uW at the typical corner with a 50 mV threshold (sign-off run below).
+level, and a continuous comparator reports the pulses that rise above it. The detection rows hold for CR-RC pulses
+that peak 0.8 us after their start, 5 mV above a 10 mV threshold or 12.5 mV above a 50 mV one; a pulse that peaks
+within a few mV of the threshold, or a shorter one, can be missed (datasheet, Detection near the threshold). The
+threshold is placed by two matched PMOS source followers, one on the input and one on the tracked baseline, that
+carry equal currents at every trim code, so their gate-source voltages cancel and drift of the shaper's output
+level moves the baseline and the threshold together. A beta-multiplier bias, a power-down pin and a small sequencer
+give the macro a guaranteed wake-up time, and the whole macro draws 7.55 uW at the typical corner with a 50 mV
+threshold (sign-off run below).
 
 ```
              +-- pseudo-R --+-- BASE --[MFA]-- S_THR --R_T-- T_THR --+
