@@ -228,7 +228,8 @@ two.
      - 15.8
      - trim, extracted
    * - Missed plus false hits over the pulse train: CR-RC pulses peaking 0.8 us after their start, two at 5 mV
-       (10 mV threshold) or 12.5 mV (50 mV) above the threshold, one at 0.6 of the threshold, one of 200 mV
+       (10 mV threshold) or 12.5 mV (50 mV) above the programmed threshold, one at 0.6 of the threshold, one of
+       200 mV
      - 0
      - 0
      - 0
@@ -350,12 +351,13 @@ overdrive (Delay against overdrive), so it can be missed, and a shorter pulse ne
 reason; no shorter pulse was run. On the transistors at tt (chatter bench, extracted leaves, ``signoff sim
 signoff/stab.toml chatter --corner tt --at thr_mv=10,50`` on commit bd8e882 on 2026-12-25, whose circuits are those
 of the sign-off run), a noiseless CR-RC pulse peaking 0.8 us after its start trips the comparator once it peaks
-0.63 mV (10 mV threshold) or 1.38 mV (50 mV threshold) above the static trip point that a slow ramp finds (a ladder
-of 0.25 mV steps). Twenty such pulses, spread from 0.47 mV below to 0.47 mV above that height and with seeded noise
-at IN (the bench's estimate from the .noise analysis), tripped it 14 and 13 times. The other corners were not run
-on the transistors. On the model over random trains at a 50 mV threshold (doc/records.rst, Detection over random
-trains, made with an earlier model), pulse groups peaking 1 to 2 mV above the threshold were detected 7 times of 16
-(tt), 1 of 15 (ss_cold) and 12 of 14 (ff_hot), and groups 2 to 5 mV above it 46 of 46, 45 of 50 and 48 of 48.
+0.63 mV (10 mV threshold) or 1.38 mV (50 mV threshold) above the static trip point that a slow ramp finds (the
+height is read from a ladder of pulses 0.25 mV apart). Twenty such pulses, spread from 0.47 mV below to 0.47 mV
+above that height and with seeded noise at IN (the bench's estimate from the .noise analysis), tripped it 14 and 13
+times. The other corners were not run on the transistors. On the model over random trains at a 50 mV threshold
+(doc/records.rst, Detection over random trains, made with an earlier model), pulse groups peaking 1 to 2 mV above
+the model's effective threshold were detected 7 times of 16 (tt), 1 of 15 (ss_cold) and 12 of 14 (ff_hot), and
+groups 2 to 5 mV above it 46 of 46, 45 of 50 and 48 of 48.
 
 Hit at the fast-settle opening
 ------------------------------

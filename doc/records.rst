@@ -406,16 +406,16 @@ Groups whose largest overdrive lies within 2 mV of the threshold are counted apa
      - 601 of 601
 
 The detection record fails at ss_cold (7 errors) and ff_hot (2 errors), and every error lies at an overdrive
-between 2.0 and 2.4 mV, just outside the band that is counted apart. The five misses at ss_cold are pulses
-whose peak is too brief for the comparator's front end (time constant 240 ns at ss_cold) to cross. The four
-double hits are pairs of HIT edges 20 to 300 ns apart, made by the model's input noise (0.22 mV rms) while a
-pulse top sits near the threshold, since the comparator has no hysteresis. No group more than 2.4 mV from the
-threshold was miscounted at any corner. The table of detected groups shows the transition. On the model, a CR-RC
-pulse needs about 1 to 2.5 mV above the static threshold to be detected reliably at every corner. That figure is
-the model's alone. The transistors were run at tt only (chatter bench, given in the datasheet's Detection near the
-threshold): there a noiseless pulse of this shape trips the comparator once it peaks 0.63 mV (10 mV threshold) or
-1.38 mV (50 mV threshold) above the static trip point, about twice as much at 50 mV as at 10 mV, and with noise
-of the .noise estimate pulses within 0.47 mV of that height still tripped only 14 and 13 times of 20.
+between 2.0 and 2.4 mV, just outside the band that is counted apart. The five misses at ss_cold are pulses whose
+peak is too brief for the comparator's front end (time constant 240 ns at ss_cold) to cross. The four double hits
+are pairs of HIT edges 20 to 300 ns apart, made by the model's input noise (0.22 mV rms) while a pulse top sits
+near the threshold, since the comparator has no hysteresis. No group more than 2.4 mV from the threshold was
+miscounted at any corner. The table of detected groups shows the transition. On the model alone, a CR-RC pulse
+needs about 1 to 2.5 mV above the static threshold to be detected reliably at every corner. The transistors were
+run at tt only (chatter bench, given in the datasheet's Detection near the threshold): there a noiseless pulse of
+this shape trips the comparator once it peaks 0.63 mV (10 mV threshold) or 1.38 mV (50 mV threshold) above the
+static trip point, about twice as much at 50 mV as at 10 mV, and with noise of the .noise estimate pulses within
+0.47 mV of that height still tripped only 14 and 13 times of 20.
 
 Curves
 ------
